@@ -1,0 +1,19 @@
+* subhertzbioamp macro, hand-written above the xschem leaf cells
+
+.subckt bioamp vdd vss elp eln vref ibias en trim3 trim2 trim1 trim0 out
+xbias vdd vss ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf bias
+xcoupling vss elp eln vref inp inn ota_out coupling
+xota vdd vss inp inn ota_out tail vcn vcp ota
+xfvf vdd vss ota_out out ifvf fvf
+
+* estimated wire loads between blocks
+cw_inp inp vss 10f
+cw_inn inn vss 10f
+cw_feedback ota_out inn 1f
+cw_ota_out ota_out vss 20f
+cw_out out vss 20f
+cw_tail tail vss 10f
+cw_vcn vcn vss 10f
+cw_vcp vcp vss 10f
+cw_ifvf ifvf vss 10f
+.ends
