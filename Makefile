@@ -21,7 +21,7 @@ sim: netlist
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 
 trim: netlist
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 1 --seed $(SEED)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
