@@ -5,7 +5,7 @@ CELLS := bias ota coupling fvf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist sim trim test pytest signoff clean
+.PHONY: all netlist schematics sim trim test pytest signoff clean
 
 all: netlist
 
@@ -33,3 +33,7 @@ test: netlist pytest signoff
 
 clean:
 	rm -rf build
+
+# bias and ota are typed out from their size table
+schematics:
+	$(PYTHON) xschem/draw.py

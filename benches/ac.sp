@@ -12,7 +12,7 @@ vsn sn vref dc 0 ac 0.5 180
 xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
 
 .control
-ac dec 40 0.01 1meg
+ac dec 40 1e-6 1meg
 let gain = vdb(out)
 let gain_100 = -1e9
 let f_low = -1

@@ -12,19 +12,18 @@ vsn sn vref dc 0 ac 0.5 {180*(1-common)}
 xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
 
 .control
-let differential = -1
-let common_mode = -1
 ac lin 1 50 50
 let differential = mag(v(out))
+set differential_gain = $&differential
 alterparam common=1
 reset
 ac lin 1 50 50
 let common_mode = mag(v(out))
-if differential[0] <= 0 or common_mode[0] <= 0
+if $differential_gain <= 0 or common_mode <= 0
   echo "cmrr: a gain was not measured"
   quit 1
 end
-let cmrr_db = 20*log10(differential[0]/common_mode[0])
+let cmrr_db = 20*log10($differential_gain/common_mode)
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

@@ -1,0 +1,101 @@
+subhertzbioamp pm_ota: ota feedback loop gain by double injection at ota_out
+.include ../spice/bioamp.spice
+.include fixture.inc
+
+vdd vdd 0 {vdd}
+vref vref 0 0.8
+
+* the blocks as the macro wires them, with the loop opened between the ota
+* output and the out pin of the coupling cell
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf bias
+xcoupling 0 elp eln vref inp inn feedback coupling
+xota vdd 0 inp inn ota_out tail vcn vcp ota
+xfvf vdd 0 ota_out out ifvf fvf
+
+* wire loads, the feedback wire on the coupling side of the break
+cw_inp inp 0 10f
+cw_inn inn 0 10f
+cw_feedback feedback inn 1f
+cw_ota_out ota_out 0 20f
+cw_out out 0 20f
+cw_tail tail 0 10f
+cw_vcn vcn 0 10f
+cw_vcp vcp 0 10f
+cw_ifvf ifvf 0 10f
+
+* electrodes with their offsets, returned to vref
+xelectrode_p vref elp electrode offset=0.05
+xelectrode_n vref eln electrode offset=-0.05
+
+* bias pins as the fixture drives them, code 7
+ibias ibias 0 dc 100n
+rshunt ibias 0 1g
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+vtrim3 trim3_drive 0 dc 0
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 dc {vdd}
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 dc {vdd}
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 dc {vdd}
+rtrim0 trim0_drive trim0 1k
+
+* sampling switch held closed onto the 2 pF
+vsample sample 0 {vdd}
+vsample_b sample_b 0 0
+vreset reset 0 0
+xadc out hold vdd 0 sample sample_b reset adc
+
+* injection sources, feedback side positive
+vinject feedback ota_out dc 0 ac 1
+iinject 0 feedback dc 0 ac 0
+
+* the pseudo-resistors leave inp and inn near teraohms, so start them at vref
+.nodeset v(inp)=0.8 v(inn)=0.8 v(ota_out)=0.8 v(feedback)=0.8
+
+.control
+op
+let offset = v(ota_out) - v(vref)
+if abs(offset) > 0.1
+  echo "pm_ota: ota_out is not at vref in the operating point"
+  quit 1
+end
+
+* voltage injection, then current injection
+ac dec 40 10 10meg
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 40 10 10meg
+
+let voltage_ratio = -ac1.v(ota_out)/ac1.v(feedback)
+let current_ratio = i(vinject)/(1 - i(vinject))
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop)*180/pi
+if loop_mag[0] <= 1
+  echo "pm_ota: loop gain below 1 at 10 Hz, no crossover"
+  quit 1
+end
+let f_cross = -1
+let phase_cross = 1e9
+meas ac f_cross when loop_mag=1 fall=1
+if f_cross <= 0
+  echo "pm_ota: no crossover"
+  quit 1
+end
+meas ac phase_cross find loop_phase at=f_cross
+if phase_cross > 360
+  echo "pm_ota: no phase at the crossover"
+  quit 1
+end
+let pm = 180 + phase_cross
+let loop_10hz_db = 20*log10(loop_mag[0])
+let offset_mv = op1.offset*1e3
+echo "pm_deg = $&pm"
+echo "f_cross_hz = $&f_cross"
+echo "loop_10hz_db = $&loop_10hz_db"
+echo "ota_out_offset_mv = $&offset_mv"
+quit 0
+.endc
+.end
