@@ -1,0 +1,134 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {non-inverting side} 40 -720 0 0 0.4 0.4 {}
+T {inverting side} 40 -320 0 0 0.4 0.4 {}
+T {cin: 100 units of 10 um x 10 um (about 200 fF each),
+gain is a count of units, top plates (c0) on inp} 40 -660 0 0 0.2 0.2 {}
+T {cf: one unit} 300 -660 0 0 0.2 0.2 {}
+T {pseudo-resistor: two pfets back to back, gates on the outer
+terminals, both wells on cp so no well sits on inp or vref.
+w 0.42 um, l 0.6 um: the outer p+ junction sets g at ff 70 C
+(1.0 pS, f_low 0.88 Hz with a 180 fF cf), and a longer l only
+grows the well and slows recovery. below 0.5 um the channel
+leaks and f_low climbs past 3 Hz} 520 -720 0 0 0.2 0.2 {}
+T {well to substrate junction missing from the fet model.
+well 1.07 um x 2.43 um: strip of 2 l + 3 x 0.29 um
+plus 0.18 um enclosure each end, width w + 0.29 um
+butted tap + 0.18 um enclosure each side.
+keep the anode on vss: the model's rs of 9e-10 ohm turns
+into roundoff current when the anode sits off ground} 820 -560 0 0 0.2 0.2 {}
+T {cin: 100 units, top plates (c0) on inn} 40 -260 0 0 0.2 0.2 {}
+T {cf: one unit} 300 -260 0 0 0.2 0.2 {}
+T {pseudo-resistor as on the non-inverting side, wells on cn} 520 -320 0 0 0.2 0.2 {}
+T {well diode as above} 820 -160 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 40 -840 0 0 {name=p1 lab=vss}
+C {devices/iopin.sym} 40 -810 0 0 {name=p2 lab=elp}
+C {devices/iopin.sym} 40 -780 0 0 {name=p3 lab=eln}
+C {devices/iopin.sym} 180 -840 0 0 {name=p4 lab=vref}
+C {devices/iopin.sym} 180 -810 0 0 {name=p5 lab=inp}
+C {devices/iopin.sym} 180 -780 0 0 {name=p6 lab=inn}
+C {devices/iopin.sym} 320 -840 0 0 {name=p7 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -560 0 0 {name=Cinp[99:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -590 0 0 {name=p8 lab=inp}
+C {devices/lab_pin.sym} 120 -530 0 0 {name=p9 lab=elp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -560 0 0 {name=Cfp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 -590 0 0 {name=p10 lab=inp}
+C {devices/lab_pin.sym} 360 -530 0 0 {name=p11 lab=vref}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -580 0 0 {name=Mrp1
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -580 0 0 {name=p12 lab=inp}
+C {devices/lab_pin.sym} 620 -610 0 1 {name=p13 lab=inp}
+C {devices/lab_pin.sym} 620 -550 0 1 {name=p14 lab=cp}
+C {devices/lab_pin.sym} 620 -580 0 1 {name=p15 lab=cp}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -460 0 0 {name=Mrp2
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -460 0 0 {name=p16 lab=vref}
+C {devices/lab_pin.sym} 620 -490 0 1 {name=p17 lab=vref}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=p18 lab=cp}
+C {devices/lab_pin.sym} 620 -460 0 1 {name=p19 lab=cp}
+C {sky130_fd_pr/diode.sym} 860 -460 0 0 {name=Dwp
+model=model__parasitic__diode_pd2nw
+area=2.60
+perim=7.0
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -490 0 0 {name=p20 lab=cp}
+C {devices/lab_pin.sym} 860 -430 0 0 {name=p21 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -160 0 0 {name=Cinn[99:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -190 0 0 {name=p22 lab=inn}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=p23 lab=eln}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -160 0 0 {name=Cfn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 -190 0 0 {name=p24 lab=inn}
+C {devices/lab_pin.sym} 360 -130 0 0 {name=p25 lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=Mrn1
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -180 0 0 {name=p26 lab=inn}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=p27 lab=inn}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=p28 lab=cn}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=p29 lab=cn}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=Mrn2
+L=0.6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=p30 lab=out}
+C {devices/lab_pin.sym} 620 -90 0 1 {name=p31 lab=out}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=p32 lab=cn}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=p33 lab=cn}
+C {sky130_fd_pr/diode.sym} 860 -60 0 0 {name=Dwn
+model=model__parasitic__diode_pd2nw
+area=2.60
+perim=7.0
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -90 0 0 {name=p34 lab=cn}
+C {devices/lab_pin.sym} 860 -30 0 0 {name=p35 lab=vss}
