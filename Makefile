@@ -5,7 +5,7 @@ CELLS := bias ota coupling fvf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist schematics sim trim test pytest signoff clean
+.PHONY: all netlist schematics sim trim recovery-long test pytest signoff clean
 
 all: netlist
 
@@ -22,6 +22,9 @@ sim: netlist
 
 trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
+
+recovery-long: netlist
+	signoff sim $(CONFIG) recovery_long --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,3 @@
-* bench fixture around the macro: electrodes, bias sink, pin drivers, ADC sampling
-
 * half-cell offset behind the skin and gel impedance
 .subckt electrode source pin offset=0 noisy=1
 voffset source mid dc {offset}
@@ -16,18 +14,10 @@ xhold1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
 
-* sp and sn are the signal ends of the electrode pair, returned to the body at vref.
-* clocked=0 holds the sampling switch closed and the reset switch open.
-.subckt fixture vdd vdda sp sn vref out hold code=7 enable=1 clocked=1 noisy=1
-xdut vdd 0 elp eln vref ibias en trim3 trim2 trim1 trim0 out bioamp
-xelectrode_p sp elp electrode offset=0.05 noisy={noisy}
-xelectrode_n sn eln electrode offset=-0.05 noisy={noisy}
-
-* 100 nA reference sink
+* 100 nA reference sink, en and the trim code through 1 kohm
+.subckt pins ibias en trim3 trim2 trim1 trim0 code=7 enable=1
 ibias ibias 0 dc 100n
 rshunt ibias 0 1g
-
-* digital pins through 1 kohm
 ven en_drive 0 dc {enable*vdd}
 ren en_drive en 1k
 vtrim3 trim3_drive 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
@@ -38,6 +28,16 @@ vtrim1 trim1_drive 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 dc {vdd*(code-2*floor(code/2))}
 rtrim0 trim0_drive trim0 1k
+.ends
+
+* sp and sn are the signal ends of the electrode pair, returned to the body at vref.
+* clocked=0 holds the sampling switch closed and the reset switch open.
+.subckt fixture vdd vdda sp sn vref out hold code=7 enable=1 clocked=1 noisy=1
+xdut vdd 0 elp eln vref ibias en trim3 trim2 trim1 trim0 out bioamp
+xelectrode_p sp elp electrode offset=0.05 noisy={noisy}
+xelectrode_n sn eln electrode offset=-0.05 noisy={noisy}
+
+xpins ibias en trim3 trim2 trim1 trim0 pins code={code} enable={enable}
 
 * 2 kS/s, 50 % duty, 10 ns edges, reset kept 100 ns clear of sampling
 vsample sample 0 pulse({vdd*(1-clocked)} {vdd} 0 10n 10n 249.99u 500u)

@@ -7,18 +7,7 @@ vin in 0 0.8
 
 * bias cell as the fixture drives it, code 7
 xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp x bias
-ibias ibias 0 dc 100n
-rshunt ibias 0 1g
-ven en_drive 0 dc {vdd}
-ren en_drive en 1k
-vtrim3 trim3_drive 0 dc 0
-rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 dc {vdd}
-rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 dc {vdd}
-rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 dc {vdd}
-rtrim0 trim0_drive trim0 1k
+xpins ibias en trim3 trim2 trim1 trim0 pins code=7
 
 * ota tail held near its operating level
 vtail tail 0 1.2

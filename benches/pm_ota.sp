@@ -28,18 +28,7 @@ xelectrode_p vref elp electrode offset=0.05
 xelectrode_n vref eln electrode offset=-0.05
 
 * bias pins as the fixture drives them, code 7
-ibias ibias 0 dc 100n
-rshunt ibias 0 1g
-ven en_drive 0 dc {vdd}
-ren en_drive en 1k
-vtrim3 trim3_drive 0 dc 0
-rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 dc {vdd}
-rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 dc {vdd}
-rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 dc {vdd}
-rtrim0 trim0_drive trim0 1k
+xpins ibias en trim3 trim2 trim1 trim0 pins code=7
 
 * sampling switch held closed onto the 2 pF
 vsample sample 0 {vdd}
