@@ -39,9 +39,12 @@ xelectrode_n sn eln electrode offset=-0.05 noisy={noisy}
 
 xpins ibias en trim3 trim2 trim1 trim0 pins code={code} enable={enable}
 
-* 2 kS/s, 50 % duty, 10 ns edges, reset kept 100 ns clear of sampling
-vsample sample 0 pulse({vdd*(1-clocked)} {vdd} 0 10n 10n 249.99u 500u)
-vsample_b sample_b 0 pulse({vdd*clocked} 0 0 10n 10n 249.99u 500u)
-vreset reset 0 pulse(0 {vdd*clocked} 250.1u 10n 10n 249.69u 500u)
+* 2 kS/s, 50 % duty, 10 ns edges through 1 kohm, reset kept 100 ns clear of sampling
+vsample sample_drive 0 pulse({vdd*(1-clocked)} {vdd} 0 10n 10n 249.99u 500u)
+rsample sample_drive sample 1k
+vsample_b sample_b_drive 0 pulse({vdd*clocked} 0 0 10n 10n 249.99u 500u)
+rsample_b sample_b_drive sample_b 1k
+vreset reset_drive 0 pulse(0 {vdd*clocked} 250.1u 10n 10n 249.69u 500u)
+rreset reset_drive reset 1k
 xadc out hold vdda 0 sample sample_b reset adc
 .ends
