@@ -2,7 +2,7 @@
 
 subhertzbioamp is a one-channel biopotential front end for the ECG and EEG inputs of a low-power
 microcontroller, built as a hard macro on SKY130. It gives 40 dB of capacitively coupled gain on a
-differential electrode pair from less than 2.5 uA at 1.8 V, with a high-pass corner below 3 Hz and
+differential electrode pair from 2.5 uA at 1.8 V once trimmed, with a high-pass corner below 3 Hz and
 an upper corner near 3.5 kHz, and drives the 2 pF sampling capacitor of the ADC. Its amplifier is a
 recycling folded-cascode OTA, which reuses the current of its folding sinks as extra input
 transconductance. The supply current is trimmed to 2.5 uA by a 4-bit code on the OTA tail.
@@ -36,7 +36,38 @@ the shared centre node. The flipped voltage follower (fvf) buffers ota_out into 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by
+`signoff run signoff/bioamp.toml` inside `make test` on a clean clone of commit 743bbce. The corners
+are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). Rows
+with mismatch give the worst of 20 fixed-seed samples a corner.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.888 | 39.889 | 39.893 |
+| gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.876 | 39.879 | 39.880 |
+| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 | 2.987 | 2.941 | 3.095 |
+| high-pass corner (Hz) | at most 3 | 0.0097 | 0.0009 | 0.881 |
+| upper corner (Hz) | at least 2000 | 3645 | 3362 | 3723 |
+| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0048 | 0.0086 | 0.0305 |
+| supply current at code 7 (uA) | at most 5 | 2.377 | | |
+| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.40 | 1.31 | 1.40 |
+| supply error before trim, sigma (%) | reported | 2.28 | 2.27 | 2.29 |
+| supply error with the trim held at the corner (%) | at most 6 | 1.40 | 2.13 | 1.31 |
+| OTA loop phase margin (deg) | at least 60 | 87.8 | 88.1 | 87.6 |
+| follower loop phase margin (deg) | at least 60 | 75.3 | 75.8 | 74.8 |
+| bias start-up (us) | at most 100 | 34.1 | 41.5 | 29.0 |
+| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 86.9 | 88.7 | 66.2 |
+| OTA open-loop DC gain (dB) | at least 85, own row | 92.9 | 92.3 | 91.5 |
+| ota_out centre during the tone (mV) | at most 20, own row | 0.23 | 0.75 | 0.46 |
+| recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 162 |
+| model noise against transistors (%) | at most 20 | not built | | |
+
+Recovery is the one row that is missed. A 50 mV step on an electrode leaves ota_out outside
+0.15 V of vref for 14.6 s at tt (recovery_long bench, schematic), because the pseudo-resistors
+that keep the high-pass corner under 3 Hz at ff conduct too little when cold. It stays in
+signoff/pending, and the design note Pseudo-resistor recovery gives the analysis and the attempts.
+The model, the layout, the datasheet and the planted faults are not built yet, and signoff/pending
+lists each of them.
 
 ## Use
 
