@@ -51,7 +51,9 @@ meet it. The last column names the bench or test that shows the case in every si
      - The MOS-bipolar element conducts exponentially in both polarities, through its channel
        one way and its junction into the centre well the other.
      - recovery bench, a 50 mV step of each polarity on each electrode, the project's own row
-       of 1 s
+       of 1 s. The row is missed at tt and ss (14.5 s and over 120 s, recovery_long bench,
+       schematic), and the design note Recovery after an electrode step records the analysis and
+       three attempts
    * - R5
      - The loop-gain error 1/(A0 beta) is 1.06 % (0.09 dB) at 80 dB and holds at any frequency.
        At 70 dB the gain is 39.58 dB, 0.08 dB from the limit.
