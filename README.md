@@ -63,12 +63,12 @@ with mismatch give the worst of 20 fixed-seed samples a corner.
 | model noise against transistors (%) | at most 20 | not built | | |
 
 Recovery is the one row that is missed. A 50 mV step on an electrode leaves ota_out outside
-0.15 V of vref for 14.5 s at tt and over 120 s at ss (recovery_long bench, schematic), because the pseudo-resistors
-that keep the high-pass corner under 3 Hz at ff conduct too little when cold. It stays in
-signoff/pending, and the design note Recovery after an electrode step gives the analysis and
-three recorded attempts, the best of which reaches 17.3 s at ss.
-The model, the layout, the datasheet and the planted faults are not built yet, and signoff/pending
-lists each of them.
+0.15 V of vref for 14.5 s at tt and over 120 s at ss (recovery_long bench, schematic), because
+the pseudo-resistors that keep the high-pass corner under 3 Hz at ff conduct too little when
+cold. It stays in signoff/pending, and the design note Recovery after an electrode step gives the
+analysis and three recorded attempts, the best of which reaches 17.3 s at ss. The model, the
+layout, the datasheet and the planted faults are not built yet, and signoff/pending lists each of
+them.
 
 ## Use
 
