@@ -40,3 +40,5 @@ clean:
 # bias and ota are typed out from their size table
 schematics:
 	$(PYTHON) xschem/draw.py
+
+include crossings/crossings.mk

@@ -1,13 +1,14 @@
-subhertzbioamp ota_ol: ota open-loop gain over the output swing, bias cell at code 7
+subhertzbioamp ota_ol: ota open-loop gain over the output swing, bias cell at code 7 unless --at code says otherwise
 .include ../spice/bioamp.spice
 .include fixture.inc
 
 vdd vdd 0 {vdd}
+.param code=7
 
-* bias cell as the fixture drives it, code 7, on its own supply probe
+* bias cell as the fixture drives it, on its own supply probe
 vsense_bias vdd vdd_bias 0
-xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias bias
-xpins ibias en trim3 trim2 trim1 trim0 pins code=7
+xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst bias
+xpins ibias en trim3 trim2 trim1 trim0 pins code={code}
 vsense_tail tail_bias tail 0
 vsense_ifvf ifvf_bias ifvf 0
 cw_tail tail 0 10f

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vin in 0 0.8
 
 * bias cell as the fixture drives it, code 7
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp x bias
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp x en_b rst bias
 xpins ibias en trim3 trim2 trim1 trim0 pins code=7
 
 * ota tail held near its operating level

@@ -1,4 +1,4 @@
-subhertzbioamp pm_ota: ota feedback loop gain by double injection at ota_out
+subhertzbioamp pm_ota: ota feedback loop gain by double injection at ota_out, in operation and in reset
 .include ../spice/bioamp.spice
 .include fixture.inc
 
@@ -7,8 +7,8 @@ vref vref 0 0.8
 
 * the blocks as the macro wires them, with the loop opened between the ota
 * output and the out pin of the coupling cell
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf bias
-xcoupling 0 elp eln vref inp inn feedback coupling
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b_bias rst_bias bias
+xcoupling 0 elp eln vref inp inn rst en_b feedback coupling
 xota vdd 0 inp inn ota_out tail vcn vcp ota
 xfvf vdd 0 ota_out out ifvf fvf
 
@@ -22,6 +22,15 @@ cw_tail tail 0 10f
 cw_vcn vcn 0 10f
 cw_vcp vcp 0 10f
 cw_ifvf ifvf 0 10f
+cw_rst rst 0 10f
+cw_en_b en_b 0 10f
+
+* rst and en_b from sources, so the same deck opens the loop in reset (rst high,
+* s1 and s2 closed, the ota in unity gain with Cin on inn) as the timer holds it
+* for about 150 us after en rises
+.param reset=0
+vrst rst 0 dc {reset*vdd}
+ven_b en_b 0 dc 0
 
 * electrodes with their offsets, returned to vref
 xelectrode_p vref elp electrode offset=0.05
@@ -44,47 +53,65 @@ iinject 0 feedback dc 0 ac 0
 .nodeset v(inp)=0.8 v(inn)=0.8 v(ota_out)=0.8 v(feedback)=0.8
 
 .control
-op
-let offset = v(ota_out) - v(vref)
-if abs(offset) > 0.1
-  echo "pm_ota: ota_out is not at vref in the operating point"
-  quit 1
-end
+* state 0 is operation, state 1 the reset
+foreach state 0 1
+  if $state = 1
+    alterparam reset=1
+    reset
+  end
+  op
+  let offset = v(ota_out) - v(vref)
+  if abs(offset) > 0.1
+    echo "pm_ota: ota_out is not at vref in the operating point ($state)"
+    quit 1
+  end
+  let offset_mv = offset*1e3
+  set offset_text = "$&offset_mv"
 
-* voltage injection, then current injection
-ac dec 40 10 10meg
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 40 10 10meg
+  * voltage injection, then current injection
+  alter vinject acmag=1
+  alter iinject acmag=0
+  ac dec 40 10 10meg
+  set voltage_plot = $curplot
+  alter vinject acmag=0
+  alter iinject acmag=1
+  ac dec 40 10 10meg
+  let voltage_ratio = -{$voltage_plot}.v(ota_out)/{$voltage_plot}.v(feedback)
+  let current_ratio = i(vinject)/(1 - i(vinject))
 
-let voltage_ratio = -ac1.v(ota_out)/ac1.v(feedback)
-let current_ratio = i(vinject)/(1 - i(vinject))
-let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-let loop_mag = mag(loop)
-let loop_phase = cph(loop)*180/pi
-if loop_mag[0] <= 1
-  echo "pm_ota: loop gain below 1 at 10 Hz, no crossover"
-  quit 1
+  let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop)*180/pi
+  if loop_mag[0] <= 1
+    echo "pm_ota: loop gain below 1 at 10 Hz, no crossover ($state)"
+    quit 1
+  end
+  let f_cross = -1
+  let phase_cross = 1e9
+  meas ac f_cross when loop_mag=1 fall=1
+  if f_cross <= 0
+    echo "pm_ota: no crossover ($state)"
+    quit 1
+  end
+  meas ac phase_cross find loop_phase at=f_cross
+  if phase_cross > 360
+    echo "pm_ota: no phase at the crossover ($state)"
+    quit 1
+  end
+  let pm = 180 + phase_cross
+  let loop_10hz_db = 20*log10(loop_mag[0])
+  if $state = 0
+    echo "pm_deg = $&pm"
+    echo "f_cross_hz = $&f_cross"
+    echo "loop_10hz_db = $&loop_10hz_db"
+    echo "ota_out_offset_mv = $offset_text"
+  else
+    echo "pm_reset_deg = $&pm"
+    echo "f_cross_reset_hz = $&f_cross"
+    echo "loop_10hz_reset_db = $&loop_10hz_db"
+    echo "ota_out_offset_reset_mv = $offset_text"
+  end
 end
-let f_cross = -1
-let phase_cross = 1e9
-meas ac f_cross when loop_mag=1 fall=1
-if f_cross <= 0
-  echo "pm_ota: no crossover"
-  quit 1
-end
-meas ac phase_cross find loop_phase at=f_cross
-if phase_cross > 360
-  echo "pm_ota: no phase at the crossover"
-  quit 1
-end
-let pm = 180 + phase_cross
-let loop_10hz_db = 20*log10(loop_mag[0])
-let offset_mv = op1.offset*1e3
-echo "pm_deg = $&pm"
-echo "f_cross_hz = $&f_cross"
-echo "loop_10hz_db = $&loop_10hz_db"
-echo "ota_out_offset_mv = $&offset_mv"
 quit 0
 .endc
 .end

@@ -15,10 +15,10 @@ vref vref 0 pwl(0 0 {ramp} 0.8)
 vsense_bias vdd vdd_bias 0
 vsense_ota vdd vdd_ota 0
 vsense_fvf vdd vdd_fvf 0
-xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias bias
+xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst bias
 vsense_tail tail_bias tail 0
 vsense_ifvf ifvf_bias ifvf 0
-xcoupling 0 elp eln vref inp inn ota_out coupling
+xcoupling 0 elp eln vref inp inn rst en_b ota_out coupling
 xota vdd_ota 0 inp inn ota_out tail vcn vcp ota
 xfvf vdd_fvf 0 ota_out out ifvf fvf
 
@@ -32,6 +32,8 @@ cw_tail tail 0 10f
 cw_vcn vcn 0 10f
 cw_vcp vcp 0 10f
 cw_ifvf ifvf 0 10f
+cw_rst rst 0 10f
+cw_en_b en_b 0 10f
 
 * electrodes with their offsets, returned to vref
 xelectrode_p vref elp electrode offset=0.05

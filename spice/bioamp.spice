@@ -1,8 +1,8 @@
 * subhertzbioamp macro, hand-written above the xschem leaf cells
 
 .subckt bioamp vdd vss elp eln vref ibias en trim3 trim2 trim1 trim0 out
-xbias vdd vss ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf bias
-xcoupling vss elp eln vref inp inn ota_out coupling
+xbias vdd vss ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst bias
+xcoupling vss elp eln vref inp inn rst en_b ota_out coupling
 xota vdd vss inp inn ota_out tail vcn vcp ota
 xfvf vdd vss ota_out out ifvf fvf
 
@@ -16,4 +16,6 @@ cw_tail tail vss 10f
 cw_vcn vcn vss 10f
 cw_vcp vcp vss 10f
 cw_ifvf ifvf vss 10f
+cw_rst rst vss 10f
+cw_en_b en_b vss 10f
 .ends

@@ -132,3 +132,69 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 -90 0 0 {name=p34 lab=cn}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=p35 lab=vss}
+T {reset switches, lvt for 0.8 V passed from a 1.62 V gate at ss 0 C.
+body on vref in an isolated p-well over a deep n-well on vdd, which the
+model leaves out. a junction to the substrate would draw about 70 fA from
+inp and inn at ff 70 C and move them 90 mV off vref through the
+pseudo-resistors. on vref the junctions sit near zero bias.
+w 0.42 um, minimum drains on inp and inn (ad 0.12 um2, pd 1.42 um)} 1100 -720 0 0 0.2 0.2 {}
+T {s1: inp to vref on rst} 1100 -620 0 0 0.2 0.2 {}
+T {s2: inn to out across cf on rst,
+the ota stores its offset in unity gain} 1100 -220 0 0 0.2 0.2 {}
+T {s3: out to vref on en_b} 1100 -20 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 320 -810 0 0 {name=p36 lab=rst}
+C {devices/ipin.sym} 320 -780 0 0 {name=p37 lab=en_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -540 0 0 {name=S1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -540 0 0 {name=p40 lab=rst}
+C {devices/lab_pin.sym} 1180 -570 0 1 {name=p41 lab=inp}
+C {devices/lab_pin.sym} 1180 -510 0 1 {name=p42 lab=vref}
+C {devices/lab_pin.sym} 1180 -540 0 1 {name=p43 lab=vref}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -140 0 0 {name=S2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -140 0 0 {name=p50 lab=rst}
+C {devices/lab_pin.sym} 1180 -170 0 1 {name=p51 lab=inn}
+C {devices/lab_pin.sym} 1180 -110 0 1 {name=p52 lab=out}
+C {devices/lab_pin.sym} 1180 -140 0 1 {name=p53 lab=vref}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 60 0 0 {name=S3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=p60 lab=en_b}
+C {devices/lab_pin.sym} 1180 30 0 1 {name=p61 lab=out}
+C {devices/lab_pin.sym} 1180 90 0 1 {name=p62 lab=vref}
+C {devices/lab_pin.sym} 1180 60 0 1 {name=p63 lab=vref}

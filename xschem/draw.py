@@ -85,7 +85,7 @@ def bias():
 
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "ibias"), ("ipin", "en"), ("ipin", "trim3"),
              ("ipin", "trim2"), ("ipin", "trim1"), ("ipin", "trim0"), ("opin", "tail"), ("opin", "vcn"),
-             ("opin", "vcp"), ("opin", "ifvf")]
+             ("opin", "vcp"), ("opin", "ifvf"), ("opin", "en_b"), ("opin", "rst")]
     for i, (kind, net) in enumerate(ports):
         s.port(-300, -300 + 50 * i, kind, net)
 
@@ -137,6 +137,25 @@ def bias():
     s.mos(5700, 900, "pfet_01v8", "MIPE", p["inv_wp"], p["inv_l"], dict(D="en_b", G="en", S="vdd", B="vdd"),
           "local inverter")
     s.mos(5700, 1150, "nfet_01v8", "MINE", p["inv_wn"], p["inv_l"], dict(D="en_b", G="en", S="vss", B="vss"))
+
+    # reset timer
+    n, wt, lt = p["timer_series"], p["timer_w"], p["timer_l"]
+    drain, source = chain("delay", "delay", n, "vdd")
+    s.mos(6500, -300, "pfet_01v8", f"MTD[{n-1}:0]", wt, lt, dict(D=drain, G="ibias", S=source, B="vdd"),
+          f"timer source, {n} in series, about 1 nA\\nruns from bias start on: first into cd, then into the clamp,\\n"
+          "so the supply current takes no step when the timer ends")
+    s.cap(6500, 0, "CD", p["delay_w"], p["delay_l"], "delay", "vss",
+          "about 0.4 pF, trips near 0.5 V after about 150 us")
+    s.mos(6500, 300, "nfet_01v8", "MDC", p["inv_wn"], p["sw_l"], dict(D="delay", G="en_b", S="vss", B="vss"),
+          "clears the delay while en is low")
+    drain, source = chain("delay", "clamp", 2, "vss")
+    s.mos(6500, 600, "nfet_01v8", "MDK[1:0]", p["trip_w"], p["trip_l"], dict(D=drain, G=drain, S=source, B="vss"),
+          "clamp, two copies of MRC as diodes:\\nholds the delay near twice the trip point and sinks the timer current")
+    s.mos(7300, 0, "nfet_01v8", "MRC", p["trip_w"], p["trip_l"], dict(D="rst", G="delay", S="vss", B="vss"),
+          "trip device, discharges rst once the delay passes its threshold.\\n"
+          "rst is held high by its capacitance after en rises,\\nso no inverter draws crowbar current at the trip")
+    s.mos(7300, 300, "pfet_01v8", "MRU", p["sw_w"], p["sw_l"], dict(D="rst", G="en", S="vdd", B="vdd"),
+          "charges rst while en is low")
     s.write(f"{out}/bias.sch")
 
 
