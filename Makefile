@@ -24,7 +24,7 @@ trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
 recovery-long: netlist
-	signoff sim $(CONFIG) recovery_long --corner $(CORNER)
+	signoff sim $(CONFIG) recovery --corner $(CORNER) --at bound=120
 
 pytest:
 	$(PYTHON) -m pytest -q tests

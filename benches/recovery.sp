@@ -1,8 +1,11 @@
-subhertzbioamp recovery: 50 mV electrode step, each electrode and polarity, within 1.2 s
+subhertzbioamp recovery: 50 mV electrode step, each electrode and polarity, until the bound
 .include ../spice/bioamp.spice
 .include fixture.inc
 
 .param step_p=0 step_n=0
+* make recovery-long sets bound=120 through signoff's --at
+.param bound=1.2
+.csparam bound={bound}
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vref vref 0 0.8
@@ -15,7 +18,6 @@ xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
 
 .control
 let worst = 0
-let bound = 1.2
 let window = 0.15
 foreach case 1 2 3 4
   if $case = 1

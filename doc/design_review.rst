@@ -6,6 +6,9 @@ set of cases was read against the plan later. No simulation was run for either. 
 was worked with numbers from the kit's model files, and the plan or the testbench was changed to
 meet it. The last column names the bench or test that shows the case in every sign-off run.
 
+Rows C1 to C6 come from a reading and run of the first landed circuit, and rows D1 to D5 from a
+review of the reset while disabled by reading and hand calculation, before it was built.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 9 30 26
@@ -51,7 +54,7 @@ meet it. The last column names the bench or test that shows the case in every si
      - The MOS-bipolar element conducts exponentially in both polarities, through its channel
        one way and its junction into the centre well the other.
      - recovery bench, a 50 mV step of each polarity on each electrode, the project's own row
-       of 1 s. The row is missed at tt and ss (14.5 s and over 120 s, recovery_long bench,
+       of 1 s. The row is missed at tt and ss (14.5 s and over 120 s, make recovery-long,
        schematic), and the design note Recovery after an electrode step records the analysis and
        three attempts
    * - R5
@@ -103,3 +106,84 @@ meet it. The last column names the bench or test that shows the case in every si
        the coupling schematic on each centre node, so every deck carries it, and the elements
        are sized to meet f_low with it.
      - ac bench, row f_low, at every corner
+   * - C1
+     - The high-pass corner spreads about 1000 times from ss at 0 C to ff at 70 C, so a 300 mV
+       step on one electrode leaves ota_out railed for 9 s to 24 s at tt and over 30 s at ss.
+     - serious
+     - None with this pseudo-resistor. The design note Recovery after an electrode step gives
+       the analysis and three recorded attempts, and the row recovery stands unmet with its best
+       figure. A low pulse of 100 us on en restores the channel (row restore).
+     - recovery bench, the project's row recovery (listed in signoff/pending); restore bench,
+       the project's row restore, over 20 samples a corner
+   * - C2
+     - With en low the ibias pin is pulled to vdd, so the system's 100 nA sink keeps drawing from
+       vdd, while the macro itself draws picoamperes (design note Standby current through ibias).
+     - moderate
+     - The pin table says that the system turns its sink off while en is low. A standby bench
+       measures the macro with en low and the sink off.
+     - standby bench, the project's row standby
+   * - C3
+     - The follower's M2 is an nfet_g5v0d10v5, which the kit gives negative thermal noise when fully
+       on, so .noise could read low.
+     - moderate
+     - The noise bench prints the largest contributions and the most negative one at every
+       corner. The design note Noise contributions records that none is negative.
+     - noise bench, rows noise and noise_stretch
+   * - C4
+     - The recovery deck existed twice, with two bounds.
+     - minor
+     - One deck whose bound is a parameter. make recovery-long sets it to 120 s.
+     - recovery bench
+   * - C5
+     - After a long standby, or after a supply ramp with vref already present, ota_out rails when
+       en rises and stays dead for seconds to minutes, while the startup row passes because it
+       judges only the bias currents.
+     - serious
+     - Reset while disabled: S1 (inp to vref) and S2 (inn to ota_out) on rst, S3 (ota_out to vref)
+       on en_b, with rst held for about 150 us after en rises by a timer in the bias cell.
+     - wake bench, both cases, the project's row wake over 20 samples a corner; startup row
+   * - C6
+     - The cmrr bench divided the output of a 1 V differential drive by that of a 0.5 V
+       common-mode drive, so it read 6.02 dB high.
+     - moderate
+     - The bench divides each output by its own input. The design note CMRR bench read 6 dB high
+       finds that the OTA's mismatch sets the worst sample.
+     - cmrr bench, stretch row cmrr
+   * - D1
+     - Released before the OTA is biased, the network forces the OTA's offset onto inn through Cf,
+       so ota_out lands at about 106 times the offset (about 89 mV for one sigma).
+     - serious
+     - S1 and S2 stay closed for the timer's delay after en rises, so the OTA settles in unity gain
+       and stores its own offset. The loop's phase margin in that connection is shown by the
+       pm_ota bench (design note Phase margin of the reset loop).
+     - wake and restore benches over 20 samples a corner; the project's rows pm_reset and
+       ota_offset
+   * - D2
+     - A plain nfet_01v8 switch passes 0.8 V only weakly from a 1.62 V gate at ss and 0 C.
+     - serious
+     - The switches are nfet_01v8_lvt with their body on vref, so they have no body effect. en must
+       be held low for 1 ms after the supplies are valid.
+     - wake and restore benches at ss; row pm_reset at ss
+   * - D3
+     - A minimum n+ drain on inp or inn leaks about 70 fA to the substrate at ff and 70 C, and its
+       shot noise is not simulated.
+     - moderate
+     - W of 0.42 um with minimum drains on inp and inn. Run on the circuit, that leakage moved both
+       inputs 86 mV below vref at ff and raised the worst offset to 27 mV, so the switches sit in
+       an isolated p-well with their body on vref, where their junctions are near zero bias
+       (design note Reset switches moved the inputs off vref). The junction noise is an estimate
+       in that note, for the model to add.
+     - ac bench, row f_low at ff; offset bench, the project's row ota_offset; cmrr bench
+   * - D4
+     - A 0.15 V window lets a part start outside the follower's input range of 0.8 V plus or minus
+       0.12 V.
+     - minor
+     - The wake and restore windows are 0.12 V.
+     - wake and restore benches
+   * - D5
+     - Redefining the startup bench to judge ota_out would change the meaning of a locked row.
+     - minor
+     - The startup bench stays on the bias currents, and the wake bench and row are the
+       project's own. The timer draws the same current before and after its trip, so the startup
+       row does not see it (design note Reset timer stepped the bias current).
+     - startup bench, row startup; wake bench

@@ -10,10 +10,11 @@ conductance.
 
 After a 50 mV step on one electrode the closed-loop gain of 100 drives ota_out to a rail. The
 project's own row asks that ota_out be back within 0.15 V of vref within 1 s, for either electrode
-and either polarity, at tt, ss and ff. The recovery_long bench runs the four cases of the
-recovery bench over 120 s each and prints the time of the last return into the window
-(t_recover_case1 to t_recover_case4, and the worst as t_recover_ms). A case still out at 120 s
-reads 120000 ms and the log says so.
+and either polarity, at tt, ss and ff. The recovery bench runs the four cases below, each up to
+its bound of 1.2 s, and prints the time of the last return into the window (t_recover_case1 to
+t_recover_case4, and the worst as t_recover_ms). A case still out at the bound reads the bound
+and the log says so. The bound is the deck's parameter bound, in seconds, and
+``make recovery-long`` reruns the bench with ``--at bound=120``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ reads 120000 ms and the log says so.
      - eln, -50 mV
      - rails high
 
-``make recovery-long CORNER=ss`` runs the bench at one corner.
+``make recovery-long CORNER=ss`` runs the 120 s bench at one corner.
 
 Cause of the slow recovery
 --------------------------
@@ -51,8 +52,8 @@ its own 20 pF and loses it far more slowly than ota_out recovers.
 
 In the committed cell the series pair carries 2.5 fA at 0.15 V at tt and 0.85 fA at ss (DC sweep
 of the pair with its well diode, schematic). In a transient of case 3 at tt, ota_out is still
-0.46 V from vref at 0.5 s and 0.36 V at 1 s, and the recovery_long bench puts its return at
-10.4 s (schematic).
+0.46 V from vref at 0.5 s and 0.36 V at 1 s, and the recovery bench with its 120 s bound puts
+its return at 10.4 s (schematic).
 
 Analysis
 --------
@@ -181,8 +182,8 @@ All figures are from the schematic.
      - 0.63 %
      - 3.28 uVrms
 
-Recovery times are in ms for cases 1, 2, 3 and 4, from the recovery_long bench on the
-schematic. 120000 is the bound.
+Recovery times are in ms for cases 1, 2, 3 and 4, from the recovery bench with its 120 s bound
+on the schematic. 120000 is the bound.
 
 .. list-table::
    :header-rows: 1
@@ -221,16 +222,35 @@ tt and ff, and gives the best figure at ss, 17312 ms in cases 3 and 4 against mo
 120000 ms for the committed cell. That is still 17 times too slow, and scaling the elements until
 ss recovers within 1 s would put f_low near 40 Hz at ff.
 
+The row is therefore out of reach with a pseudo-resistor of the kit's devices. Its entry in
+signoff/bioamp.toml carries the three attempts as its out_of_reach records, each with its worst
+case at ss, tt and ff and the run that gave it, and the row stays in signoff/pending with the best
+figure, 17312 ms at ss from attempt 3.
+
+Restore pulse
+-------------
+
+The user's remedy after an electrode step is a restore pulse on en. While en is low the reset
+switches hold the network at vref (S1 ties inp to vref, S2 shorts inn to ota_out across Cf and S3
+ties ota_out to vref), so the input capacitors take up the new electrode voltage while the
+pseudo-resistors play no part. When en rises the bias starts, and S1 and S2 stay closed for about
+150 us more, so that the OTA stores its own offset in unity gain before the network is released
+with ota_out at vref. A system that sees a railed output, for example the ADC reading a rail for
+several samples, drives en low for 100 us or more. The project's own row restore asks that
+ota_out then be within 0.12 V of vref within 1 ms of en rising, against seconds to minutes
+through the pseudo-resistors. This note records no restore figure, which the restore bench
+gives.
+
 Simulation notes
 ----------------
 
 Steps of up to 1 ms, landing only on the fixture's 250 us clock edges, are too coarse once the
 pseudo-resistor conducts microamperes at 0.8 V. With them attempt 3 at tt reads 495, 649, 173 and
 0.18 ms. Runs of case 4 with a 100 ns step show ota_out swinging from +0.70 V to -0.65 V within
-50 us and then sitting near -0.18 V, outside the window, at 10 ms. The recovery and recovery_long
-benches therefore step at 2 us through the first millisecond after the step, follow the 100 ns
-runs (-0.182 V at 10 ms) and read 235, 646, 117 and 166 ms for attempt 3 at tt. They use Gear
-integration, because the tail is taken in steps far longer than the loop's time constants.
+50 us and then sitting near -0.18 V, outside the window, at 10 ms. The recovery bench therefore
+steps at 2 us through the first millisecond after the step, follows the 100 ns runs (-0.182 V at
+10 ms) and reads 235, 646, 117 and 166 ms for attempt 3 at tt. It uses Gear integration, because
+the tail is taken in steps far longer than the loop's time constants.
 
 The kit's pfet_01v8 with two fingers of 0.42 um misbehaves at ss. At L of 0.9 um and 1.0 um
 ngspice stops on a fatal BSIM4 parameter check (negative Dsub), and at 0.8 um the channel

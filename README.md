@@ -22,15 +22,25 @@ Cin is 100 unit MIM capacitors on each side and Cf is one unit, so the gain is a
 Each pseudo-resistor Rp is two back-to-back MOS-bipolar elements in series, with their n-well on
 the shared centre node. The flipped voltage follower (fvf) buffers ota_out into the ADC.
 
+Three reset switches in the coupling cell hold the network centred while the macro is disabled.
+S1 ties inp to vref and S2 shorts inn to ota_out, both on rst, and S3 ties ota_out to vref on
+en_b. The switches are nfet_01v8_lvt of 0.42 um / 0.15 um in an isolated p-well whose body is
+vref, so their junctions on inp and inn sit near zero bias instead of leaking to the substrate.
+rst comes from a timer in the bias cell: a 1.2 nA bias current charges a 0.4 pF MIM capacitor,
+and a trip device releases rst about 130 us after en rises (89 us to 141 us over the corners and
+20 samples). Until then the OTA runs in unity gain and stores its own offset, so ota_out starts
+within a few millivolts of vref after every enable, whatever happened in standby or during the
+supply ramp.
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | elp, eln | analog in | electrode pair |
-| vref | analog in | 0.8 V reference for the OTA inputs and output, no DC load |
-| ibias | analog | 100 nA drawn out of this pin to vss by the system |
-| en | digital in | high enables, low turns every bias branch off |
+| vref | analog in | 0.8 V reference for the OTA inputs and output, no DC load. While en is low it recharges the coupling network through the reset switches |
+| ibias | analog | 100 nA drawn out of this pin to vss by the system while en is high. en low ties ibias to vdd inside the macro, so the system must turn its sink off while en is low, or about 102 nA flows from vdd |
+| en | digital in | high enables. Low turns every bias branch off and resets inp, inn and ota_out to vref, and the reset is held for about 130 us after en rises. Hold en low for 1 ms after vdd and vref are valid. A low pulse of 100 us or more restores the channel after an electrode step |
 | trim3 to trim0 | digital in | tail trim code, code 7 gives 1.0 uA of tail |
 | out | analog out | follower output to the ADC sampling switch |
 
@@ -82,6 +92,16 @@ residual error for two mismatch samples of the given seed.
 
     make trim CORNER=ss SEED=7
 
+A 50 mV electrode step returns through the pseudo-resistors alone in seconds at tt and minutes
+at ss. The recovery bench runs with a 120 s bound at one corner:
+
+    make recovery-long CORNER=tt
+
+Each block's shortest bench runs once more, outside CI, at the eight crossings of supply,
+temperature and passives that the locked corners leave out. doc/crossings.rst holds the figures.
+
+    make crossings
+
 The tests are the pytest suite of the measurement and trim code, then the whole sign-off run. CI
 calls this command.
 
@@ -100,10 +120,11 @@ signoff/pending, with its reason, and CI prints that list.
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells (bias, ota, coupling, fvf) with their symbols; bias and ota are typed out by draw.py from sizes.json |
+| xschem | leaf cells (bias, ota, coupling, fvf) with their symbols. bias and ota are typed out by draw.py from sizes.json (make schematics) |
 | spice | the macro bioamp, hand-written above the leaf cells, with estimated wire loads |
 | benches | ngspice testbenches and the bench fixture (electrodes, pin drivers, ADC sampling) |
 | bioamp | tone measurement, production trim and the trim bench, in Python |
-| tests | pytest tests, with hand-written inputs in tests/cases |
+| tests | pytest tests, with hand-written inputs and the planted fault in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, design notes |
+| crossings | the corner-crossing configuration and its make target, run outside CI |
+| doc | design review table, design notes, the crossings and recovery records |
