@@ -12,6 +12,10 @@ vsn sn vref dc 0
 * the step rails ota_out, en falls at 1 ms and rises again at 1.1 ms
 xfixture vdd vdda sp sn vref out hold fixture code=7 en_first=1m enable_mid=0 en_second=1.1m enable_last=1
 
+* once rst falls inn floats on Cf, where 4 fC moves ota_out by 20 mV, so the default
+* tolerances leave the final offset to the integrator at ff and 0 C
+.option reltol=1e-5 chgtol=1e-17
+
 .save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(vdd)
 
 .control

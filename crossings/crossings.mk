@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_CORNERS := ss_198_0 ff_162_70 ss_162_70 ff_198_0 tt_0 tt_70 ss_lowrc ff_highrc
-CROSSINGS_BENCHES := idd ota_ol pm_ota pm_fvf startup ac noise trim wake restore
+CROSSINGS_BENCHES := idd ota_ol pm_ota pm_fvf startup ac noise offset trim wake restore
 CROSSINGS_CODE_CORNERS := ss ff $(filter ss_% ff_%,$(CROSSINGS_CORNERS))
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=build/crossings/$(bench)/%.log)) \
 	$(CROSSINGS_CODE_CORNERS:%=build/crossings/ota_ol_codes/%.log)
