@@ -13,8 +13,9 @@ vsn sn vref dc 0
 xfixture vdd vdda sp sn vref out hold fixture code=7 en_first=1m enable_mid=0 en_second=1.1m enable_last=1
 
 * once rst falls inn floats on Cf, where 4 fC moves ota_out by 20 mV, so the default
-* tolerances leave the final offset to the integrator at ff and 0 C
-.option reltol=1e-5 chgtol=1e-17
+* charge and truncation tolerances leave the final offset to the integrator at ff and 0 C.
+* a tighter reltol does the same but fails the operating point.
+.option chgtol=1e-17 trtol=1
 
 .save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(vdd)
 

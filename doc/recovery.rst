@@ -222,10 +222,11 @@ tt and ff, and gives the best figure at ss, 17312 ms in cases 3 and 4 against mo
 120000 ms for the committed cell. That is still 17 times too slow, and scaling the elements until
 ss recovers within 1 s would put f_low near 40 Hz at ff.
 
-The row is therefore out of reach with a pseudo-resistor of the kit's devices. Its entry in
-signoff/bioamp.toml carries the three attempts as its out_of_reach records, each with its worst
-case at ss, tt and ff and the run that gave it, and the row stays in signoff/pending with the best
-figure, 17312 ms at ss from attempt 3.
+The row is therefore out of reach with a pseudo-resistor of the kit's devices. Each attempt has
+a record of its own in doc/recovery_attempts, with its worst case at tt, ss and ff and the run
+that gave it, and the row's entry in signoff/bioamp.toml names the three records as its
+out_of_reach list. The row stays in signoff/pending with the best figure, 17312 ms at ss from
+attempt 3.
 
 Restore pulse
 -------------

@@ -83,3 +83,12 @@ OTA's mismatch brings them to 86.02 dB and 86.94 dB, back to the figure without 
 removing the pseudo-resistors' or the capacitors' mismatch moves them by less than 0.35 dB.
 
 The stretch row gates nothing, and no change to the OTA is made for it.
+
+With the reset switches
+-----------------------
+
+The reset switches were added after the runs above. With their body on vref the worst samples of
+the CI run on a clean clone of commit 304f31b are 79.4 dB at tt, 82.4 dB at ss and 63.7 dB at ff
+(cmrr bench, 20 samples a corner, schematic), so the stretch row holds at ff by 3.7 dB. With the
+switches' body on vss the worst sample at ff had been 47.2 dB (design note Reset switches moved the
+inputs off vref). The decomposition above was not repeated on the circuit with the switches.

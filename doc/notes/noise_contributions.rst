@@ -14,7 +14,7 @@ vin_uvrms and vout_uvrms are unchanged.
 
 At tt, ss and ff none of the 4756 integrals in the printout (input- and output-referred, for 179
 devices and each of their noise sources) is negative or not a number. The shares below are of
-the input-referred noise power (noise bench, schematic).
+the input-referred noise power (noise bench, schematic, commit 437957b).
 
 .. list-table::
    :header-rows: 1

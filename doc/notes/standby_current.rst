@@ -16,7 +16,7 @@ standby_na to 10 nA at every corner.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (standby bench, schematic)
+   * - Figure (standby bench, schematic, commit 437957b)
      - tt
      - ss
      - ff
