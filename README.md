@@ -16,6 +16,7 @@ transconductance. The supply current is trimmed to 2.5 uA by a 4-bit code on the
             ├─ Cf ─┬─ ota_out            └─────┬─────┘           CL
             └─ Rp ─┘                           │ tail, vcn, vcp     │ ifvf
  ibias, en, trim[3:0] ─────────── bias ────────┴───────────────────┘
+ (bias also drives en_b and the delayed rst onto the reset switches in coupling)
 ```
 
 Cin is 100 unit MIM capacitors on each side and Cf is one unit, so the gain is a count of units.
@@ -47,7 +48,7 @@ supply ramp.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by
-`signoff run signoff/bioamp.toml` inside `make test` on a clean clone of commit 743bbce. The corners
+`signoff run signoff/bioamp.toml` inside `.ci/run` on a clean clone of commit ca6042c. The corners
 are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). Rows
 with mismatch give the worst of 20 fixed-seed samples a corner.
 
@@ -55,30 +56,59 @@ with mismatch give the worst of 20 fixed-seed samples a corner.
 |---|---|---|---|---|
 | tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.888 | 39.889 | 39.893 |
 | gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.876 | 39.879 | 39.880 |
-| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 | 2.987 | 2.941 | 3.095 |
-| high-pass corner (Hz) | at most 3 | 0.0097 | 0.0009 | 0.881 |
-| upper corner (Hz) | at least 2000 | 3645 | 3362 | 3723 |
-| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0048 | 0.0086 | 0.0305 |
-| supply current at code 7 (uA) | at most 5 | 2.377 | | |
-| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.40 | 1.31 | 1.40 |
-| supply error before trim, sigma (%) | reported | 2.28 | 2.27 | 2.29 |
-| supply error with the trim held at the corner (%) | at most 6 | 1.40 | 2.13 | 1.31 |
+| gain at 100 Hz, worst mismatch sample (dB) | 39.5 to 40.5, own row | 39.864 | 39.867 | 39.868 |
+| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 (stretch 4) | 2.989 | 2.944 | 3.101 |
+| high-pass corner (Hz) | at most 3 | 0.0107 | 0.0019 | 0.884 |
+| upper corner (Hz) | at least 2000 | 3647 | 3363 | 3735 |
+| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0046 | 0.0087 | 0.0290 |
+| supply current at code 7 (uA) | at most 5 | 2.379 | | |
+| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.26 | 1.39 | 1.22 |
+| supply error before trim, sigma (%) | reported | 2.13 | 2.12 | 2.14 |
+| supply error with the trim held at the corner (%) | at most 6 | 1.26 | 2.56 | 0.96 |
 | OTA loop phase margin (deg) | at least 60 | 87.8 | 88.1 | 87.6 |
+| OTA phase margin in reset, unity gain (deg) | at least 45, own row | 52.1 | 51.1 | 50.9 |
 | follower loop phase margin (deg) | at least 60 | 75.3 | 75.8 | 74.8 |
-| bias start-up (us) | at most 100 | 34.1 | 41.5 | 29.0 |
-| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 86.9 | 88.7 | 66.2 |
+| bias start-up (us) | at most 100 | 33.7 | 41.2 | 25.7 |
+| wake, en rising to ota_out within 0.12 V of vref (us) | at most 1000, own row | 0 | 0 | 0 |
+| restore after a 300 mV step and a 100 us en pulse (us) | at most 1000, own row | 0 | 0 | 0 |
+| standby supply current, en low, sink off (nA) | at most 10, own row | 1.81 | 1.62 | 2.11 |
+| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 79.4 | 82.4 | 63.7 |
 | OTA open-loop DC gain (dB) | at least 85, own row | 92.9 | 92.3 | 91.5 |
-| ota_out centre during the tone (mV) | at most 20, own row | 0.23 | 0.75 | 0.46 |
-| recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 162 |
+| OTA output offset from vref, worst sample (mV) | at most 20, own row | 6.09 | 4.31 | 4.83 |
+| ota_out centre during the tone (mV) | at most 20, own row | 0.18 | 0.87 | 0.54 |
+| recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 185 |
 | model noise against transistors (%) | at most 20 | not built | | |
 
-Recovery is the one row that is missed. A 50 mV step on an electrode leaves ota_out outside
-0.15 V of vref for 14.5 s at tt and over 120 s at ss (recovery_long bench, schematic), because
-the pseudo-resistors that keep the high-pass corner under 3 Hz at ff conduct too little when
-cold. It stays in signoff/pending, and the design note Recovery after an electrode step gives the
-analysis and three recorded attempts, the best of which reaches 17.3 s at ss. The model, the
-layout, the datasheet and the planted faults are not built yet, and signoff/pending lists each of
-them.
+Two rows are open, and signoff/pending lists both. Recovery is out of reach with this
+pseudo-resistor: a 50 mV step on an electrode leaves ota_out outside 0.15 V of vref for 14.5 s at
+tt and over 120 s at ss (make recovery-long, the recovery bench with a 120 s bound, schematic,
+before the reset switches were added), because the pseudo-resistors that keep the high-pass
+corner under 3 Hz at ff conduct too little when cold. The design note Recovery after an electrode
+step gives the analysis and three recorded attempts, the best of which reaches 17.3 s at ss. A low
+pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step. The
+model_noise row waits for the Python model, which is not built yet. The layout, the datasheet and
+the faults that need the model or the layout are not built either, and signoff/pending lists each
+of them.
+
+Wake and restore read 0 us because ota_out never leaves the 0.12 V window after en rises. rst is
+released 122 us to 133 us after en at tt, 128 us to 141 us at ss and 89 us to 98 us at ff, and
+1.5 ms after en ota_out sits within 7.1 mV of vref in every case and sample (same run).
+
+The noise figure is the continuous .noise figure. It leaves out the shot noise of the junctions on
+inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not model
+it. The design note Reset switches moved the inputs off vref estimates the switches' share at
+about 1.6 uVrms on inn and 1.4 uVrms on inp at ff, and the model will add these estimates. THD is
+taken from the value that the 2 pF capacitor holds in the 90 ns between the sampling switch opening
+and the reset, where it is flat. Figures below 0.01 % depend on that read point and on the
+transient's time step. At tt the tran bench gives 0.004 % to 0.018 % when read up to 50 us
+before the switch opens, and 0.0042 %, 0.0057 % and 0.0048 % with maximum steps of 2 us, 5 us and
+10 us (schematic, commit 9188388, before the reset switches were added).
+At ss, figures at the teraohm input nodes (f_low, the offset) are partly numerical, because gmin
+across the well junctions pulls the inputs below vref (design note Input common mode under gmin).
+
+Each block's shortest bench was also run at eight crossings of process, supply, temperature and
+passives outside the locked corners (make crossings, schematic, commit ba5b56e). Every row is met
+there, and doc/crossings.rst gives the figures.
 
 ## Use
 
@@ -114,7 +144,9 @@ ngspice, xschem and Python 3 with numpy and pytest. `make test` ends in `signoff
 signoff/bioamp.toml`, which simulates every bench at the typical, slow and fast corners with short
 fixed-seed mismatch runs and holds each figure to the specification's limits. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, with its reason, and CI prints that list.
+signoff/pending, with its reason, and CI prints that list. The run also plants a deliberate fault in
+a copy of the project (tests/cases/short_recycling_stacks.patch, one unit in each recycling mirror
+stack instead of four) and passes only if the noise row then fails.
 
 ## Files
 
