@@ -680,7 +680,8 @@ so the supply current takes no step when the timer ends} 6440 -250 0 0 0.22 0.22
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6500 0 0 0 {name=CD model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6500 -30 0 1 {name=l155 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 6500 30 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {about 0.4 pF, trips near 0.5 V after about 150 us} 6440 50 0 0 0.22 0.22 {}
+T {about 0.4 pF, reaches the trip point near 0.35 V
+about 125 us after en rises at tt} 6440 50 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 300 0 0 {name=MDC
 L=0.5
 W=0.42

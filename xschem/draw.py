@@ -145,7 +145,7 @@ def bias():
           f"timer source, {n} in series, about 1 nA\\nruns from bias start on: first into cd, then into the clamp,\\n"
           "so the supply current takes no step when the timer ends")
     s.cap(6500, 0, "CD", p["delay_w"], p["delay_l"], "delay", "vss",
-          "about 0.4 pF, trips near 0.5 V after about 150 us")
+          "about 0.4 pF, reaches the trip point near 0.35 V\\nabout 125 us after en rises at tt")
     s.mos(6500, 300, "nfet_01v8", "MDC", p["inv_wn"], p["sw_l"], dict(D="delay", G="en_b", S="vss", B="vss"),
           "clears the delay while en is low")
     drain, source = chain("delay", "clamp", 2, "vss")
