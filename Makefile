@@ -5,7 +5,7 @@ CELLS := bias ota coupling fvf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist schematics sim trim recovery-long test pytest signoff clean
+.PHONY: all netlist schematics layout plots sim trim recovery-long test pytest signoff clean
 
 all: netlist
 
@@ -16,6 +16,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem -N $*.spice xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the ota core, drawn by the kit's device generators in Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota.mag
+
+build/layout/ota.mag: layout/ota.tcl layout/quad.tcl layout/mirror.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ota.tcl > magic.log 2>&1
+	@test -s $@ || { echo "no ota.mag, see build/layout/magic.log"; exit 1; }
+
+build/layout/ota.gds: build/layout/ota.mag layout/gds.tcl
+	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1
+	@test -s $@ || { echo "no ota.gds, see build/layout/gds.log"; exit 1; }
+
+plots: build/layout/ota.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/layout.png
 
 sim: netlist
 	signoff sim $(CONFIG) tran --corner $(CORNER)
@@ -29,8 +46,9 @@ recovery-long: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/ota.toml
 
 test: netlist pytest signoff
 

@@ -1,6 +1,9 @@
 subhertzbioamp ota_ol: ota open-loop gain over the output swing, bias cell at code 7 unless --at code says otherwise
 .include ../spice/bioamp.spice
 .include fixture.inc
+* bias and follower as the fixture where a configuration does not list them
+.include ../build/xschem/bias.spice
+.include ../build/xschem/fvf.spice
 
 vdd vdd 0 {vdd}
 .param code=7

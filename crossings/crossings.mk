@@ -5,12 +5,12 @@ CROSSINGS_CODE_CORNERS := ss ff $(filter ss_% ff_%,$(CROSSINGS_CORNERS))
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=build/crossings/$(bench)/%.log)) \
 	$(CROSSINGS_CODE_CORNERS:%=build/crossings/ota_ol_codes/%.log)
 CROSSINGS_INPUTS := $(NETLISTS) spice/bioamp.spice $(wildcard benches/*) $(wildcard bioamp/*.py) \
-	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml
+	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml build/layout/ota.mag
 
 .PHONY: crossings crossings-runs
 
 # two runs at a time on one core each, and -k so that a miss does not stop the sweep
-crossings: netlist
+crossings: netlist layout
 	$(MAKE) --no-print-directory -k -j 2 crossings-runs
 
 crossings-runs: $(CROSSINGS_LOGS)

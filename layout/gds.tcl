@@ -1,0 +1,3 @@
+load ota
+gds write ota.gds
+quit -noprompt

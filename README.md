@@ -132,6 +132,11 @@ temperature and passives that the locked corners leave out. doc/crossings.rst ho
 
     make crossings
 
+The ota is drawn by a Magic script in batch, and its plot for doc/layout.png is made from its GDS.
+
+    make layout
+    make plots
+
 The tests are the pytest suite of the measurement and trim code, then the whole sign-off run. CI
 calls this command.
 
@@ -140,23 +145,33 @@ calls this command.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides
-ngspice, xschem and Python 3 with numpy and pytest. `make test` ends in `signoff run
-signoff/bioamp.toml`, which simulates every bench at the typical, slow and fast corners with short
-fixed-seed mismatch runs and holds each figure to the specification's limits. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, with its reason, and CI prints that list. The run also plants a deliberate fault in
-a copy of the project (tests/cases/short_recycling_stacks.patch, one unit in each recycling mirror
-stack instead of four) and passes only if the noise row then fails.
+ngspice, xschem, Magic, netgen, KLayout and Python 3 with numpy and pytest. `make test` ends in
+two runs. `signoff run signoff/bioamp.toml` simulates every bench of the macro, with the drawn ota
+extracted, at the typical, slow and fast corners with short fixed-seed mismatch runs, and holds
+each figure to the specification's limits. `signoff run signoff/ota.toml` judges the drawn ota
+alone: DRC in Magic's full rules and the kit's KLayout deck, LVS against its schematic, and its
+open-loop DC gain on the extracted netlist. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and
+CI prints that list.
+
+Each run also plants deliberate faults in a copy of the project. The follower's compensation
+typed as two units instead of seventeen (tests/cases/follower_cc_two_units.patch) must fail the
+follower's phase margin row. One quad unit with its gate on the other input
+(tests/cases/quad_gate_on_other_input.patch) and the ota's recycling stacks cut to one unit
+(tests/cases/short_recycling_stacks.patch) must fail LVS of the drawn ota. The last patch is also
+a fault of signoff/bioamp.toml, where the noise row no longer catches it because the macro
+simulates the drawn ota. It stands in signoff/pending as a listed miss.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells (bias, ota, coupling, fvf) with their symbols. bias and ota are typed out by draw.py from sizes.json (make schematics) |
+| layout | the ota drawn in Magic (ota.tcl with quad.tcl and mirror.tcl, make layout) and the plot script of doc/layout.png |
 | spice | the macro bioamp, hand-written above the leaf cells, with estimated wire loads |
 | benches | ngspice testbenches and the bench fixture (electrodes, pin drivers, ADC sampling) |
 | bioamp | tone measurement, production trim and the trim bench, in Python |
-| tests | pytest tests, with hand-written inputs and the planted fault in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | pytest tests, with hand-written inputs and the planted faults in tests/cases |
+| signoff | the sign-off configurations of the macro and of the drawn ota, the locked limits and the pending list |
 | crossings | the corner-crossing configuration and its make target, run outside CI |
-| doc | design review table, design notes, the crossings and recovery records |
+| doc | design review table, design notes, the layout, the crossings and recovery records |
