@@ -19,20 +19,16 @@ tracks. The input quad (ota_quad, 56.3 um x 58.3 um) sits above the channel on t
 cascodes and the load mirror form a column on its right, with the nmos cascodes M5a and M5b
 nearest the channel and the folding nodes.
 
-+----------------+------------------------------------------------------------------------+
-| region         | contents                                                               |
-+================+========================================================================+
-| ota_quad       | M1a, M1b, M2a, M2b, 16 units of pfet_01v8_lvt 25 um / 2.5 um, 4 dummies, |
-|                | one nwell on tail with its own n-tap ring                              |
-+----------------+------------------------------------------------------------------------+
-| ota_mirror     | M3a, M3b0 to M3b2, M4a, M4b0 to M4b2, 32 nfet_01v8 2.5 um / 20 um in     |
-|                | stacks of four, 3 dummy rows, p-tap ring and strips                    |
-+----------------+------------------------------------------------------------------------+
-| column         | M5a, M5b, M7a, M7b and the four M6 units, each in the generator's ring |
-+----------------+------------------------------------------------------------------------+
-| CL             | 4 x 2 cap_mim_m3_1 of 22.5 um x 22.5 um over the mirrors, bottom plate |
-|                | on vss                                                                 |
-+----------------+------------------------------------------------------------------------+
+============ =====================================================================================
+region       contents
+============ =====================================================================================
+ota_quad     M1a, M1b, M2a, M2b as 16 pfet_01v8_lvt units of 25 um / 2.5 um and 4 dummies, in one
+             nwell on tail with its own n-tap ring
+ota_mirror   M3a, M3b0 to M3b2, M4a, M4b0 to M4b2 as 32 nfet_01v8 of 2.5 um / 20 um in stacks of
+             four, 3 dummy rows, a p-tap ring and strips
+column       M5a, M5b, M7a, M7b and the four M6 units, each in the generator's own tap ring
+CL           4 x 2 cap_mim_m3_1 units of 22.5 um x 22.5 um over the mirrors, bottom plate on vss
+============ =====================================================================================
 
 The plan's target of 100 um x 100 um is missed by 14.5 um in height. The channel and the
 overhang of CL below the mirrors (5.7 um) take most of it.
@@ -68,7 +64,7 @@ full rules and the kit's KLayout deck, an LVS match of 64 devices and 8 ports (d
 and the row ota_dc_gain on the extracted netlist at tt, ss and ff. Its bench, ota_ol, takes the
 bias block and the follower from their schematic netlists as its fixture, because a row of a
 configuration of kind analog is measured only where every listed cell is drawn. The extraction
-is capacitance only and finds WIRING_FF fF of wiring capacitance.
+is capacitance only and finds 1635 fF of wiring capacitance (signoff/ota.toml in .ci/run on a clean clone of commit 73ae743).
 
 In signoff/bioamp.toml the ota cell carries its layout, so every macro bench simulates the
 extracted ota. The estimated wire loads between the blocks in spice/bioamp.spice stay.
@@ -76,4 +72,42 @@ extracted ota. The estimated wire loads between the blocks in spice/bioamp.spice
 Schematic against extracted
 ---------------------------
 
-RESULTS
+Each cell gives the schematic figure, then the figure with the extracted ota, as the worst at that
+corner (the worst of 20 samples for the mismatch rows). The schematic figures come from .ci/run on
+a clean clone of commit e150d7b, the extracted ones from .ci/run on a clean clone of commit
+73ae743. The follower, the bias block and the coupling network are schematic in both.
+
+============= ===== ================== ================= ================== =================
+row           unit  limit              tt                ss                 ff               
+============= ===== ================== ================= ================== =================
+function      dB    39.5 to 40.5       39.89 / 39.89     39.89 / 39.89      39.89 / 39.89
+gain          dB    39.5 to 40.5       39.88 / 39.87     39.88 / 39.88      39.88 / 39.88
+noise         uVrms max 6              2.989 / 2.999     2.944 / 2.953      3.101 / 3.112
+f_low         Hz    max 3              0.01069 / 0.01062 0.00194 / 0.001912 0.8843 / 0.8842
+f_high        Hz    min 2000           3647 / 3468       3363 / 3217        3735 / 3528
+thd           %     max 1              0.00459 / 0.00472 0.00868 / 0.00819  0.02897 / 0.02896
+idd           uA    max 5              2.379 / 2.379
+trim          %     max 6              1.265 / 1.361     1.387 / 1.332      1.223 / 1.414
+trim_spread   %     reported (stretch) 2.129 / 2.215     2.117 / 2.204      2.136 / 2.221
+trim_hold     %     max 6              1.265 / 1.361     2.561 / 2.224      0.9558 / 1.503
+pm_ota        deg   min 60             87.77 / 87.78     88.05 / 88.05      87.57 / 87.6
+pm_fvf        deg   min 60             75.27 / 75.27     75.82 / 75.82      74.84 / 74.84
+startup       us    max 100            33.69 / 35.89     41.22 / 43.24      25.65 / 27.71
+cmrr          dB    min 60 (stretch)   79.43 / 80        82.45 / 83.13      63.72 / 64.65
+recovery      ms    max 1000           1200 / 1200       1200 / 1200        184.5 / 184.7
+ota_dc_gain   dB    min 85             92.94 / 92.94     92.28 / 92.28      91.47 / 91.48
+out_centre    mV    max 20             0.1813 / 0.4111   0.8689 / 0.6556    0.537 / 0.5378
+standby       nA    max 10             1.806 / 1.806     1.622 / 1.622      2.111 / 2.111
+pm_reset      deg   min 45             52.07 / 51.47     51.08 / 50.42      50.91 / 50.37
+wake          us    max 1000           0 / 0             0 / 0              0 / 0
+restore       us    max 1000           0 / 0             0 / 0              0 / 0
+gain_mismatch dB    39.5 to 40.5       39.86 / 39.86     39.87 / 39.87      39.87 / 39.86
+ota_offset    mV    max 20             6.087 / 4.228     4.31 / 4.118       4.826 / 4.404
+============= ===== ================== ================= ================== =================
+
+The upper corner falls by 4 % to 5 % at every corner, because the wiring adds to the capacitance
+on ota_out and on the folding nodes. Start-up takes 2 us longer. The mismatch rows (trim,
+trim_spread, trim_hold, cmrr, gain_mismatch, ota_offset) change more than the others because the
+extracted netlist holds its devices in another order and under other names, so each fixed seed
+draws a different set of mismatch values. They stay within their limits. The recovery row stays
+unmet, as on the schematic, and is listed in signoff/pending.

@@ -47,52 +47,59 @@ supply ramp.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by
-`signoff run signoff/bioamp.toml` inside `.ci/run` on a clean clone of commit ca6042c. The corners
-are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). Rows
-with mismatch give the worst of 20 fixed-seed samples a corner.
+Every figure below was printed by `signoff run signoff/bioamp.toml` inside `.ci/run` on a clean
+clone of commit 73ae743. The ota is the extracted layout (capacitance only), and bias, coupling and
+fvf are their schematic netlists, so signoff's table calls the rows met on the schematic. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C).
+Rows with mismatch give the worst of 20 fixed-seed samples a corner. doc/layout.rst sets each row
+beside its figure with the ota's schematic.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.888 | 39.889 | 39.893 |
-| gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.876 | 39.879 | 39.880 |
-| gain at 100 Hz, worst mismatch sample (dB) | 39.5 to 40.5, own row | 39.864 | 39.867 | 39.868 |
-| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 (stretch 4) | 2.989 | 2.944 | 3.101 |
-| high-pass corner (Hz) | at most 3 | 0.0107 | 0.0019 | 0.884 |
-| upper corner (Hz) | at least 2000 | 3647 | 3363 | 3735 |
-| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0046 | 0.0087 | 0.0290 |
+| tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.887 | 39.888 | 39.891 |
+| gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.874 | 39.877 | 39.878 |
+| gain at 100 Hz, worst mismatch sample (dB) | 39.5 to 40.5, own row | 39.863 | 39.866 | 39.865 |
+| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 (stretch 4) | 2.999 | 2.953 | 3.112 |
+| high-pass corner (Hz) | at most 3 | 0.0106 | 0.0019 | 0.884 |
+| upper corner (Hz) | at least 2000 | 3468 | 3217 | 3528 |
+| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0047 | 0.0082 | 0.0290 |
 | supply current at code 7 (uA) | at most 5 | 2.379 | | |
-| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.26 | 1.39 | 1.22 |
-| supply error before trim, sigma (%) | reported | 2.13 | 2.12 | 2.14 |
-| supply error with the trim held at the corner (%) | at most 6 | 1.26 | 2.56 | 0.96 |
-| OTA loop phase margin (deg) | at least 60 | 87.8 | 88.1 | 87.6 |
-| OTA phase margin in reset, unity gain (deg) | at least 45, own row | 52.1 | 51.1 | 50.9 |
+| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.36 | 1.33 | 1.41 |
+| supply error before trim, sigma (%) | reported | 2.21 | 2.20 | 2.22 |
+| supply error with the trim held at the corner (%) | at most 6 | 1.36 | 2.22 | 1.50 |
+| OTA loop phase margin (deg) | at least 60 | 87.8 | 88.0 | 87.6 |
+| OTA phase margin in reset, unity gain (deg) | at least 45, own row | 51.5 | 50.4 | 50.4 |
 | follower loop phase margin (deg) | at least 60 | 75.3 | 75.8 | 74.8 |
-| bias start-up (us) | at most 100 | 33.7 | 41.2 | 25.7 |
+| bias start-up (us) | at most 100 | 35.9 | 43.2 | 27.7 |
 | wake, en rising to ota_out within 0.12 V of vref (us) | at most 1000, own row | 0 | 0 | 0 |
 | restore after a 300 mV step and a 100 us en pulse (us) | at most 1000, own row | 0 | 0 | 0 |
 | standby supply current, en low, sink off (nA) | at most 10, own row | 1.81 | 1.62 | 2.11 |
-| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 79.4 | 82.4 | 63.7 |
+| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 80.0 | 83.1 | 64.7 |
 | OTA open-loop DC gain (dB) | at least 85, own row | 92.9 | 92.3 | 91.5 |
-| OTA output offset from vref, worst sample (mV) | at most 20, own row | 6.09 | 4.31 | 4.83 |
-| ota_out centre during the tone (mV) | at most 20, own row | 0.18 | 0.87 | 0.54 |
+| OTA output offset from vref, worst sample (mV) | at most 20, own row | 4.23 | 4.12 | 4.40 |
+| ota_out centre during the tone (mV) | at most 20, own row | 0.41 | 0.66 | 0.54 |
 | recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 185 |
 | model noise against transistors (%) | at most 20 | not built | | |
 
-Two rows are open, and signoff/pending lists both. Recovery is out of reach with this
+The drawn ota alone (`signoff run signoff/ota.toml`, same run) has no DRC violation, matches its
+schematic in LVS (64 devices, 8 ports), covers 101.0 um x 114.5 um (11,569 um2) with 1635 fF of
+wiring capacitance, and gives an open-loop DC gain of 92.9 dB, 92.3 dB and 91.5 dB at tt, ss and
+ff (row of its own, at least 85 dB).
+
+Two rows and one planted fault are open, and signoff/pending lists them. Recovery is out of reach with this
 pseudo-resistor: a 50 mV step on an electrode leaves ota_out outside 0.15 V of vref for 14.5 s at
 tt and over 120 s at ss (make recovery-long, the recovery bench with a 120 s bound, schematic,
 before the reset switches were added), because the pseudo-resistors that keep the high-pass
 corner under 3 Hz at ff conduct too little when cold. The design note Recovery after an electrode
 step gives the analysis and three recorded attempts, the best of which reaches 17.3 s at ss. A low
 pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step. The
-model_noise row waits for the Python model, which is not built yet. The layout, the datasheet and
-the faults that need the model or the layout are not built either, and signoff/pending lists each
-of them.
+model_noise row waits for the Python model, which is not built yet. The datasheet and the fault
+that needs the model are not built either, and signoff/pending lists each of them.
 
 Wake and restore read 0 us because ota_out never leaves the 0.12 V window after en rises. rst is
 released 122 us to 133 us after en at tt, 128 us to 141 us at ss and 89 us to 98 us at ff, and
-1.5 ms after en ota_out sits within 7.1 mV of vref in every case and sample (same run).
+1.5 ms after en ota_out sits within 7.1 mV of vref in every case and sample (schematic, .ci/run on
+a clean clone of commit ca6042c).
 
 The noise figure is the continuous .noise figure. It leaves out the shot noise of the junctions on
 inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not model
@@ -107,8 +114,9 @@ At ss, figures at the teraohm input nodes (f_low, the offset) are partly numeric
 across the well junctions pulls the inputs below vref (design note Input common mode under gmin).
 
 Each block's shortest bench was also run at eight crossings of process, supply, temperature and
-passives outside the locked corners (make crossings, schematic, commit ba5b56e). Every row is met
-there, and doc/crossings.rst gives the figures.
+passives outside the locked corners (make crossings, with the ota's schematic, commit ba5b56e).
+Every row is met there, and doc/crossings.rst gives the figures. They have not been rerun with the
+drawn ota.
 
 ## Use
 
