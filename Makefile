@@ -1,11 +1,12 @@
 CORNER ?= tt
 SEED ?= 7
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CELLS := bias ota coupling fvf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist schematics layout plots sim trim recovery-long test pytest signoff clean
+.PHONY: all netlist schematics layout plots model-tt record datasheet sim trim recovery-long test pytest signoff clean
 
 all: netlist
 
@@ -31,8 +32,24 @@ build/layout/ota.gds: build/layout/ota.mag layout/gds.tcl
 	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1
 	@test -s $@ || { echo "no ota.gds, see build/layout/gds.log"; exit 1; }
 
-plots: build/layout/ota.gds
+# the model bench at tt, the source of the records and of the datasheet's curves
+MODEL_RUN := build/model/spec/model/tt
+RUN ?= build/signoff/bioamp
+OTA_RUN ?= build/signoff/ota
+
+model-tt: netlist layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+record: model-tt
+	$(PYTHON) -m bioamp.record $(MODEL_RUN)/model_parameters.json --plots doc/plots
+
+plots: build/layout/ota.gds model-tt
 	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/layout.png
+	$(PYTHON) -m bioamp.plots $(MODEL_RUN) --plots doc/plots
+
+# the generator stops and names every plot that is missing
+datasheet: plots
+	$(PYTHON) -m bioamp.datasheet --run $(RUN) --ota $(OTA_RUN) --out doc/datasheet.md
 
 sim: netlist
 	signoff sim $(CONFIG) tran --corner $(CORNER)

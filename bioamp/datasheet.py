@@ -1,0 +1,796 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import statistics
+import struct
+import subprocess
+import sys
+import tomllib
+import zlib
+from pathlib import Path
+
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+CORNERS_SHOWN = ("tt", "ss", "ff")
+
+VREF_V = 0.8
+WINDOW_V = 0.12
+EN_HOLD_MS = 1
+RESTORE_PULSE_US = 100
+
+# longer about texts are cut back to their leading clauses
+DESCRIPTION_CHARS = 80
+
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
+
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+CURVES = (
+    ("gain.png", "Gain and phase from the electrode pair to out against frequency."),
+    ("noise.png", "Input-referred noise density, with the model's fit."),
+    ("supply.png", "Supply current against the trim code."),
+    ("record_noise.png", "The model's 10 s record of the output noise."),
+    ("record_tone.png", "The model's 10 s record of a 40 Hz tone."),
+)
+LAYOUT_CAPTION = "The drawn ota, plotted from its GDS."
+
+PINS = (
+    ("vdd", "power", "in", "see Operating conditions", "Supply."),
+    ("vss", "ground", "in", "0 V", "Ground."),
+    ("elp, eln", "analog", "in", "see Electrode offset",
+     "Electrode pair, coupled to the OTA inputs through Cin."),
+    ("vref", "analog", "in", "see Operating conditions",
+     "Reference for the OTA inputs and output, with no DC load. While en is low it recharges "
+     "the coupling network through the reset switches."),
+    ("ibias", "analog", "out", "see Operating conditions",
+     "Bias reference, drawn out of the pin to vss by the system. With en low the macro ties "
+     "ibias to vdd, so the system must turn its sink off (see Standby and ibias)."),
+    ("en", "digital", "in", "vss or vdd",
+     "High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. "
+     "The reset is held for about {reset_us} us after en rises (see Power-up and restore on en)."),
+    ("trim3 to trim0", "digital", "in", "vss or vdd",
+     "Tail trim code. Code 7 gives 1.0 uA of tail."),
+    ("out", "analog", "out", "see Output", "Follower output to the ADC sampling switch."),
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# inputs
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is not valid TOML: {error}") from None
+
+
+def load_config(path):
+    config = read_toml(path)
+    corners, specs = [], []
+    if "include" in config:
+        included = read_toml(config["include"])
+        corners += included.get("corner", [])
+        specs += included.get("spec", [])
+    corners += config.get("corner", [])
+    specs += config.get("spec", [])
+    if not corners:
+        raise DatasheetError(f"{path} and its include name no [[corner]]")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise DatasheetError(f"a [[corner]] of {path} has no {key}: {corner.get('name', corner)}")
+
+    names = [spec.get("name") for spec in specs]
+    for spec in specs:
+        for key in ("name", "figure", "unit", "about"):
+            if key not in spec:
+                raise DatasheetError(f"a [[spec]] row of {path} has no {key}: {spec.get('name', spec)}")
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise DatasheetError(f"{path} defines the rows {', '.join(duplicates)} more than once")
+
+    library = config.get("library", {})
+    cells = list(library.get("cells", []))
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    if library.get("layout"):
+        drawn = list(cells)
+    return {
+        "path": Path(path),
+        "corners": corners,
+        "corner_names": [corner["name"] for corner in corners],
+        "specs": specs,
+        "cells": cells,
+        "drawn": drawn,
+    }
+
+
+def read_pending(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    pending = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path} line {number} gives no reason for {parts[0]}")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def first_sentence(text):
+    sentence = re.split(r"(?<=\.)\s", text.strip(), maxsplit=1)[0].rstrip(".")
+    return sentence[0].upper() + sentence[1:] + "."
+
+
+def read_values(run):
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            header = reader.fieldnames or []
+            missing = [name for name in COLUMNS if name not in header]
+            if missing:
+                raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+            lines = list(reader)
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+
+    values = []
+    for number, line in enumerate(lines, 2):
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path} line {number} has a value that is not a number: "
+                                 f"{line['value']!r}") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {number} has a value that is not finite: {line['value']}")
+        values.append(dict(line, value=value, line=number, path=path))
+    return values
+
+
+def read_report(run):
+    path = Path(run) / "report.json"
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not valid JSON: {error}") from None
+
+
+def printed(log, name):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"can't read {log}: {error.strerror}") from None
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if not found:
+        raise DatasheetError(f"{log} prints no {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise DatasheetError(f"{log} prints a {name} that is not a number: {found}") from None
+
+
+def bench_logs(run, bench):
+    logs = sorted((Path(run) / "spec" / bench).glob("*/run.log"))
+    if not logs:
+        raise DatasheetError(f"{Path(run) / 'spec' / bench} holds no run.log")
+    return logs
+
+
+def release_times(run):
+    times = {}
+    for bench in ("wake", "restore"):
+        for log in bench_logs(run, bench):
+            corner = log.parent.name.split("_sample_")[0]
+            for case in (1, 2):
+                times.setdefault(corner, []).extend(printed(log, f"release_case{case}_us"))
+    return times
+
+
+def corner_log(run, bench, corner):
+    return Path(run) / "spec" / bench / corner / "run.log"
+
+
+def checkout():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"can't read the commit of the checkout: {error}") from None
+    return commit, bool(changes)
+
+
+def png_description(path):
+    data = Path(path).read_bytes()
+    position = len(PNG_SIGNATURE)
+    while position + 8 <= len(data):
+        length, kind = struct.unpack(">I4s", data[position:position + 8])
+        body = data[position + 8:position + 8 + length]
+        if kind == b"tEXt":
+            key, _, text = body.partition(b"\0")
+            if key == b"Description":
+                return text.decode("latin-1").strip()
+        if kind == b"iTXt":
+            key, _, rest = body.partition(b"\0")
+            if key == b"Description":
+                compressed = rest[0]
+                text = rest[2:].split(b"\0", 2)[-1]
+                return (zlib.decompress(text) if compressed else text).decode("utf-8").strip()
+        if kind == b"IEND":
+            break
+        position += 12 + length
+    return ""
+
+
+def check_images(images):
+    missing = [str(path) for path in images if not Path(path).is_file()]
+    if missing:
+        plural = "s" if len(missing) > 1 else ""
+        raise DatasheetError(f"missing plot{plural} {', '.join(missing)}, so the datasheet is not built")
+    for path in images:
+        with open(path, "rb") as handle:
+            if handle.read(len(PNG_SIGNATURE)) != PNG_SIGNATURE:
+                raise DatasheetError(f"{path} is not a PNG file")
+
+
+# figures
+
+def parse_where(where, corners, path, line):
+    corner = re.match(r"[^\s,]+", where)
+    if not corner or corner.group() not in corners:
+        raise DatasheetError(f"{path} line {line} has an unknown corner in {where!r}")
+    sample = re.search(r"\bsample (\d+)\b", where)
+    sigma = re.search(r"\bsigma of (\d+) samples\b", where)
+    return corner.group(), int(sample.group(1)) if sample else None, int(sigma.group(1)) if sigma else None
+
+
+def worst_sample(spec, values):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return min(values, key=lambda value: min(value - low, high - value))
+    if low is not None:
+        return min(values)
+    if high is not None:
+        return max(values)
+    raise DatasheetError(f"row {spec['name']} has samples but no limit to pick the worst by")
+
+
+def collect(config, values, pending_keys, prefix):
+    specs = {spec["name"]: spec for spec in config["specs"]}
+    lines = {}
+    for entry in values:
+        if entry["row"] not in specs:
+            raise DatasheetError(f"{entry['path']} line {entry['line']} has the unknown row {entry['row']}")
+        spec = specs[entry["row"]]
+        if entry["unit"] != spec["unit"]:
+            raise DatasheetError(f"{entry['path']} line {entry['line']} gives {entry['row']} in "
+                                 f"{entry['unit']!r}, not {spec['unit']!r}")
+        corner, sample, sigma = parse_where(entry["where"], config["corner_names"],
+                                            entry["path"], entry["line"])
+        lines.setdefault(entry["row"], {}).setdefault(corner, []).append((sample, sigma, entry))
+
+    rows = []
+    for spec in config["specs"]:
+        name = spec["name"]
+        corners = spec.get("corners", config["corner_names"])
+        found = lines.get(name, {})
+        is_pending = f"{prefix}:spec:{name}" in pending_keys
+        stray = sorted(set(found) - set(corners))
+        if stray:
+            raise DatasheetError(f"row {name} has figures at {', '.join(stray)}, outside its corners")
+        absent = [corner for corner in corners if corner not in found]
+        if absent and not is_pending:
+            raise DatasheetError(f"row {name} has no figure at {', '.join(absent)} and is not "
+                                 f"listed in the pending list")
+
+        by_corner, counts = {}, set()
+        for corner, entries in found.items():
+            if spec.get("statistic") == "sigma":
+                if len(entries) != 1 or entries[0][1] is None:
+                    raise DatasheetError(f"row {name} needs one sigma line at {corner}, "
+                                         f"and values.csv has {len(entries)}")
+                counts.add(entries[0][1])
+                by_corner[corner] = entries[0][2]["value"]
+            elif spec.get("samples"):
+                if any(sample is None for sample, _, _ in entries):
+                    raise DatasheetError(f"row {name} has samples, and a line at {corner} names none")
+                counts.add(len(entries))
+                by_corner[corner] = worst_sample(spec, [entry["value"] for _, _, entry in entries])
+            else:
+                if len(entries) != 1:
+                    raise DatasheetError(f"row {name} has {len(entries)} figures at {corner}, not one")
+                by_corner[corner] = entries[0][2]["value"]
+
+        rows.append({
+            "spec": spec,
+            "name": name,
+            "corners": corners,
+            "figures": by_corner,
+            "samples": max(counts) if counts else spec.get("samples"),
+            "pending": is_pending,
+        })
+    return rows
+
+
+def run_statuses(report, names):
+    checks = report.get("checks", {})
+    if "spec" not in checks:
+        raise DatasheetError(f"the report of run {report.get('name')} has no spec check")
+    statuses = {}
+    for item in checks["spec"].get("items", []):
+        if item.get("status") == "pass":
+            statuses[item["name"]] = "met"
+        elif item.get("status") == "fail":
+            statuses[item["name"]] = "missed"
+    for note in checks["spec"].get("notes", []):
+        stretch = re.match(r"stretch row (\S+), (\w+) on the ", note)
+        if stretch:
+            word = {"met": "met", "missed": "missed", "measured": "reported"}.get(stretch.group(2))
+            if word is None:
+                raise DatasheetError(f"unknown status in the report's note: {note}")
+            statuses[stretch.group(1)] = f"{word} (stretch)"
+    unknown = [name for name in names if name not in statuses]
+    if unknown:
+        raise DatasheetError(f"the report of run {report.get('name')} gives no status for "
+                             f"{', '.join(unknown)}")
+    return statuses
+
+
+# text
+
+def number(value, digits=4):
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
+
+
+def span(values, unit, digits=4):
+    low, high = number(min(values), digits), number(max(values), digits)
+    if low == high:
+        return f"{low} {unit}"
+    return f"{low} {unit} to {high} {unit}"
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        text = "reported"
+    return f"{text} (stretch)" if spec.get("stretch") else text
+
+
+def describe(row):
+    clauses = row["spec"]["about"].split(", ")
+    text = clauses[0]
+    for clause in clauses[1:]:
+        if len(text) + 2 + len(clause) > DESCRIPTION_CHARS:
+            break
+        text += ", " + clause
+    if re.match(r"[a-z]+\b", text) and "_" not in text.split()[0]:
+        text = text[0].upper() + text[1:]
+    if row["spec"].get("statistic") == "sigma":
+        text += f" (sigma of {row['samples']} samples)"
+    elif row["spec"].get("samples"):
+        text += f" (worst of {row['samples']} samples)"
+    return text
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(cell(item) for item in line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def figure_cells(row, corners):
+    cells = []
+    for corner in corners:
+        if corner not in row["corners"]:
+            cells.append("")
+        elif corner in row["figures"]:
+            cells.append(number(row["figures"][corner]))
+        else:
+            cells.append("not measured")
+    return cells
+
+
+def row_named(rows, name):
+    for row in rows:
+        if row["name"] == name:
+            return row
+    raise DatasheetError(f"the configuration has no row named {name}, which the datasheet reports")
+
+
+def all_figures(row):
+    if not row["figures"]:
+        raise DatasheetError(f"row {row['name']} has no figure, which the datasheet reports")
+    return list(row["figures"].values())
+
+
+def transistor_source(config):
+    drawn = [cell for cell in config["cells"] if cell in config["drawn"]]
+    schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
+    parts = []
+    if drawn:
+        parts.append(f"extracted {listing(drawn)}")
+    if schematic:
+        parts.append(f"schematic {listing(schematic)}")
+    return "transistors: " + ", ".join(parts)
+
+
+def block_diagram(readme):
+    try:
+        text = Path(readme).read_text()
+    except OSError as error:
+        raise DatasheetError(f"can't read {readme}: {error.strerror}") from None
+    found = re.search(r"^```[^\n]*\n(.*?)^```", text, flags=re.MULTILINE | re.DOTALL)
+    if not found:
+        raise DatasheetError(f"{readme} holds no block diagram")
+    return found.group(1).rstrip("\n")
+
+
+def recovery_attempts(spec):
+    best = None
+    for record in spec.get("out_of_reach", []):
+        try:
+            text = Path(record).read_text()
+        except OSError as error:
+            raise DatasheetError(f"can't read {record}: {error.strerror}") from None
+        title = text.splitlines()[0].strip()
+        for corner, worst in re.findall(r"^- (\w+):.*\bworst ([\d.]+) ms", text, flags=re.MULTILINE):
+            if corner == "ss" and (best is None or float(worst) < best[0]):
+                best = (float(worst), title)
+    if best is None:
+        raise DatasheetError(f"row {spec['name']} names no out_of_reach record with a worst figure at ss")
+    return best
+
+
+def sections(settings, config, rows, statuses):
+    run = Path(settings.run)
+    corners = [corner for corner in CORNERS_SHOWN if corner in config["corner_names"]]
+    out = []
+
+    # output
+    shifts = {corner: printed(corner_log(run, "pm_fvf", corner), "level_shift_v")[-1] for corner in corners}
+    lines = [(corner, f"{number(shift, 3)} V",
+              f"{VREF_V + shift - WINDOW_V:.3f} V to {VREF_V + shift + WINDOW_V:.3f} V")
+             for corner, shift in shifts.items()]
+    gain = row_named(rows, "ota_dc_gain")
+    out += [
+        "## Output",
+        "",
+        f"The feedback network holds ota_out at vref ({VREF_V} V), and out sits one follower level "
+        f"shift below it. The OTA's open-loop gain is judged over vref plus or minus {WINDOW_V} V "
+        f"(row ota_dc_gain, at least {gain['spec']['min']:g} dB), so out spans the level-shifted "
+        f"window below. The pm_fvf bench prints the shift at the operating point.",
+        "",
+        table(["corner", "level shift", "out"], lines),
+        "",
+    ]
+
+    # electrode offset
+    restore = row_named(rows, "restore")
+    restore_worst = max(all_figures(restore))
+    out += [
+        "## Electrode offset",
+        "",
+        "The electrodes are coupled through Cin, so their DC offset is blocked and does not reach "
+        "the OTA. Every bench drives elp and eln through the electrode model of the specification, "
+        "a 50 mV half-cell offset (of opposite sign on the two electrodes) behind 51 kOhm in "
+        "parallel with 47 nF.",
+        "",
+        f"The restore bench steps elp by 300 mV in either polarity, which rails ota_out, and then "
+        f"drives en low for {RESTORE_PULSE_US} us. The restore row's worst figure over the corners and samples is {number(restore_worst)} us from en rising "
+        f"until ota_out stays within {WINDOW_V} V of vref"
+        + (", because ota_out never leaves the window after en rises." if restore_worst == 0 else ".")
+        + " No bench applies a larger offset or step, and no range beyond these is claimed.",
+        "",
+    ]
+
+    # standby
+    standby = row_named(rows, "standby")
+    with_sink = [printed(corner_log(run, "standby", corner), "standby_with_sink_na")[-1]
+                 for corner in standby["corners"]]
+    out += [
+        "## Standby and ibias",
+        "",
+        f"With en low every bias branch is off. The standby row gives "
+        f"{span(all_figures(standby), 'nA')} from vdd over the corners, with the bench's ibias sink "
+        f"off and its 1 Gohm at ibias included (at most {standby['spec']['max']:g} nA).",
+        "",
+        f"While en is low the macro ties ibias to vdd, so the system must turn its 100 nA sink off "
+        f"whenever en is low. With the sink left on, the standby bench reads "
+        f"{span(with_sink, 'nA')} from vdd.",
+        "",
+    ]
+
+    # power-up and restore
+    startup = row_named(rows, "startup")
+    wake = row_named(rows, "wake")
+    releases = release_times(run)
+    released = listing(f"{span(releases[corner], 'us', 3)} at {corner}" for corner in corners if corner in releases)
+    wake_worst = max(all_figures(wake))
+    out += [
+        "## Power-up and restore on en",
+        "",
+        f"Hold en low for {EN_HOLD_MS} ms after vdd and vref are valid. When en rises the bias "
+        f"starts within {number(max(all_figures(startup)))} us (row startup, worst corner), and rst "
+        f"keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over "
+        f"the samples of the wake and restore benches, rst is released {released} after en rises.",
+        "",
+        f"The wake row reads {number(wake_worst)} us and the restore row {number(restore_worst)} us "
+        f"at worst (at most {wake['spec']['max']:g} us each)"
+        + (f", so ota_out never leaves the {WINDOW_V} V window after en rises."
+           if wake_worst == 0 and restore_worst == 0 else ".")
+        + f" After an electrode step, a low pulse of {RESTORE_PULSE_US} us or more on en restores "
+        f"the channel.",
+        "",
+    ]
+
+    # recovery
+    recovery = row_named(rows, "recovery")
+    best_ms, best_record = recovery_attempts(recovery["spec"])
+    bounded = []
+    for corner in recovery["figures"]:
+        log = corner_log(run, "recovery", corner)
+        try:
+            bound = re.search(r"still out at the ([\d.]+) s bound", log.read_text(errors="replace"))
+        except OSError as error:
+            raise DatasheetError(f"can't read {log}: {error.strerror}") from None
+        if bound:
+            bounded.append((corner, bound.group(1)))
+    figures = listing(f"{number(value)} ms at {corner}" for corner, value in recovery["figures"].items())
+    text = (f"After a 50 mV step on an electrode the channel returns through the pseudo-resistors "
+            f"alone. The recovery row (at most {recovery['spec']['max']:g} ms) reads {figures}.")
+    if bounded:
+        text += (f" At {listing(corner for corner, _ in bounded)} ota_out was still outside the "
+                 f"window at the bench's {bounded[0][1]} s bound, so the bench printed the bound.")
+    if recovery["pending"] or statuses.get("recovery") == "missed":
+        text += " The row is unmet, and out of reach with this pseudo-resistor."
+    attempts = len(recovery["spec"]["out_of_reach"])
+    text += (f" The {COUNTS.get(attempts, attempts)} recorded attempts with other pseudo-resistors "
+             f"reached no better than {number(best_ms / 1000, 3)} s at ss ({best_record}, design note "
+             f"Recovery after an electrode step). The restore pulse on en is the remedy after a step.")
+    out += ["## Recovery", "", text, ""]
+
+    # noise
+    noise = row_named(rows, "noise")
+    model_rows = [row for row in rows if row["spec"]["figure"].startswith("model.")]
+    text = (f"The noise row ({span(all_figures(noise), noise['spec']['unit'])} over the corners) is "
+            f"the continuous .noise figure. It leaves out the shot noise of the junctions on inp and "
+            f"inn (the pseudo-resistor elements and the reset switches), because ngspice does not "
+            f"simulate it. The model estimates that share.")
+    measured = [row for row in model_rows if row["figures"]]
+    if measured:
+        text += " In this run the model gives: " + "; ".join(
+            f"{describe(row).lower()} {span(list(row['figures'].values()), row['spec']['unit'])}"
+            for row in measured) + "."
+    else:
+        open_rows = [row["name"] for row in model_rows if row["pending"]]
+        if open_rows:
+            text += f" The model has no figure in this run ({listing(open_rows)} open)."
+    out += ["## Noise", "", text, ""]
+    return out
+
+
+def build(settings):
+    config = load_config(settings.config)
+    ota_config = load_config(settings.ota_config)
+    pending = read_pending(settings.pending)
+
+    plots = Path(settings.plots)
+    images = [plots / name for name, _ in CURVES] + [Path(settings.layout)]
+    check_images(images)
+
+    report = read_report(settings.run)
+    ota_report = read_report(settings.ota)
+    prefix, ota_prefix = report.get("name", "bioamp"), ota_report.get("name", "ota")
+
+    rows = collect(config, read_values(settings.run), pending, prefix)
+    statuses = run_statuses(report, [row["name"] for row in rows if not row["pending"]])
+    ota_values = read_values(settings.ota)
+    ota_rows = collect(ota_config, ota_values, pending, ota_prefix)
+    ota_statuses = run_statuses(ota_report, [row["name"] for row in ota_rows if not row["pending"]])
+    not_drawn = sorted({entry["row"] for entry in ota_values if entry["netlist"] != "layout"})
+    if not_drawn:
+        raise DatasheetError(f"run {settings.ota} measured {', '.join(not_drawn)} on no layout")
+
+    figures = ota_report.get("figures", {})
+    for key in ("ota.area_um2", "ota.wiring_fF"):
+        if key not in figures:
+            raise DatasheetError(f"{Path(settings.ota) / 'report.json'} has no figure {key}")
+    checks = ota_report.get("checks", {})
+    for key in ("drc", "lvs"):
+        if key not in checks:
+            raise DatasheetError(f"{Path(settings.ota) / 'report.json'} has no {key} check")
+
+    releases = release_times(settings.run)
+    if "tt" not in releases:
+        raise DatasheetError(f"the wake and restore benches of {settings.run} have no tt sample")
+    reset_us = number(round(statistics.median(releases["tt"]), -1), 2)
+
+    commit, dirty = checkout()
+    corners = [corner for corner in CORNERS_SHOWN if corner in config["corner_names"]]
+    source = transistor_source(config)
+    out_path = Path(settings.out)
+
+    out = [
+        "# subhertzbioamp",
+        "",
+        "subhertzbioamp is a one-channel biopotential front end for ECG and EEG electrodes, built as "
+        "a hard macro on SKY130. It gives 40 dB of capacitively coupled gain on a differential "
+        "electrode pair with a recycling folded-cascode OTA, and a flipped voltage follower drives "
+        "the 2 pF sampling capacitor of the ADC. A 4-bit code trims the bias of the OTA tail.",
+        "",
+        "```",
+        block_diagram(settings.readme),
+        "```",
+        "",
+        "## Pins",
+        "",
+        table(["pin", "type", "direction", "range", "function"],
+              [(*pin[:4], pin[4].format(reset_us=reset_us)) for pin in PINS]),
+        "",
+    ]
+
+    # operating conditions
+    supplies = [corner["vdd"] for corner in config["corners"]]
+    temperatures = [corner["temp"] for corner in config["corners"]]
+    corner_lines = []
+    for corner in config["corners"]:
+        res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+        passives = f"{res} R and C" if res == cap else f"{res} R, {cap} C"
+        corner_lines.append((corner["name"], corner["process"], f"{corner['vdd']:g} V",
+                             f"{corner['temp']:g} C", passives))
+    out += [
+        "## Operating conditions",
+        "",
+        table(["condition", "value"], [
+            ("supply vdd", f"{min(supplies):g} V to {max(supplies):g} V"),
+            ("temperature", f"{min(temperatures):g} C to {max(temperatures):g} C"),
+            ("vref", f"{VREF_V} V"),
+            ("ibias", "100 nA sunk by the system while en is high, off while en is low"),
+            ("load on out", "ADC sampling 2 kS/s onto 2 pF"),
+        ]),
+        "",
+        "The benches run at these corners.",
+        "",
+        table(["corner", "process", "vdd", "temperature", "passives"], corner_lines),
+        "",
+    ]
+
+    # electrical characteristics
+    dirty_note = ", with uncommitted changes in the work tree" if dirty else ""
+    open_notes, lines = [], []
+    for row in rows:
+        status = "open" if row["pending"] else statuses[row["name"]]
+        if row["pending"]:
+            reason = pending[f"{prefix}:spec:{row['name']}"]
+            open_notes.append(f"- {row['name']}: {first_sentence(reason)}")
+        lines.append([row["name"], describe(row), limit_text(row["spec"]), row["spec"]["unit"],
+                      *figure_cells(row, corners), status,
+                      "model" if row["spec"]["figure"].startswith("model.") else source])
+    out += [
+        "## Electrical characteristics",
+        "",
+        f"Every figure in this datasheet was printed by the sign-off run in {settings.run} (the "
+        f"macro) and {settings.ota} (the drawn ota alone), on a checkout of commit {commit}"
+        f"{dirty_note}. signoff's verdict was {report.get('verdict', 'not given')} for the macro "
+        f"and {ota_report.get('verdict', 'not given')} for the ota. Rows with mismatch give the "
+        f"worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for "
+        f"an upper limit and the nearest a limit for a two-sided row. A blank cell is a corner "
+        f"the row does not cover. The status is signoff's, and a row in the pending list is open.",
+        "",
+        table(["row", "description", "limit", "unit", *corners, "status", "source"], lines),
+        "",
+    ]
+    if open_notes:
+        out += ["Open rows:", "", *open_notes, ""]
+
+    ota_lines = []
+    for row in ota_rows:
+        figures_text = " / ".join(figure_cells(row, corners))
+        ota_lines.append([row["name"], describe(row), limit_text(row["spec"]),
+                          f"{figures_text} {row['spec']['unit']} at {' / '.join(corners)}",
+                          "open" if row["pending"] else ota_statuses[row["name"]], "extracted ota"])
+    ota_lines.append(["area", "Area of the drawn cell", "", f"{number(figures['ota.area_um2'], 5)} um2",
+                      "", "extracted ota"])
+    ota_lines.append(["wiring", "Wiring capacitance found by extraction", "",
+                      f"{number(figures['ota.wiring_fF'])} fF", "", "extracted ota"])
+    for key, title in (("drc", "DRC"), ("lvs", "LVS against the schematic")):
+        texts = "; ".join(item.get("text", "") for item in checks[key].get("items", []))
+        ota_lines.append([key, title, "", texts, checks[key]["status"], "extracted ota"])
+    notes = checks["drc"].get("notes", [])
+    out += [
+        "The drawn ota is also judged alone, in its own run.",
+        "",
+        table(["row", "description", "limit", "figure", "status", "source"], ota_lines),
+        "",
+    ]
+    if notes:
+        out += [f"The DRC run notes that {listing(note.rstrip('.') for note in notes)}.", ""]
+
+    out += sections(settings, config, rows, statuses)
+
+    # curves
+    out += ["## Typical curves", ""]
+    for number_, (path, caption) in enumerate(
+            [(plots / name, caption) for name, caption in CURVES] + [(Path(settings.layout), LAYOUT_CAPTION)], 1):
+        link = Path(os.path.relpath(path, out_path.parent)).as_posix()
+        detail = png_description(path)
+        text = f"Figure {number_}. {caption}" + (f" {detail}" if detail else "")
+        out += [f"![{caption.rstrip('.')}]({link})", "", f"*{text}*", ""]
+
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bioamp.datasheet")
+    parser.add_argument("--run", required=True, help="sign-off run of the macro")
+    parser.add_argument("--ota", required=True, help="sign-off run of the drawn ota")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--config", default="signoff/bioamp.toml")
+    parser.add_argument("--ota-config", default="signoff/ota.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--layout", default="doc/layout.png")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    settings = parse_arguments(argv)
+    try:
+        text = build(settings)
+        out = Path(settings.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
+    except DatasheetError as error:
+        print(f"bioamp.datasheet: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"bioamp.datasheet: can't write {settings.out}: {error.strerror}", file=sys.stderr)
+        return 1
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"bioamp.datasheet: an input lacks an entry or has one of the wrong kind "
+              f"({type(error).__name__}: {error})", file=sys.stderr)
+        return 1
+    print(f"wrote {settings.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -143,7 +143,15 @@ temperature and passives that the locked corners leave out. doc/crossings.rst ho
 The ota is drawn by a Magic script in batch, and its plot for doc/layout.png is made from its GDS.
 
     make layout
+
+The behavioural model (doc/model.rst) takes its parameters from the model bench at tt. The
+records run it on 10 s of noise and of the 40 Hz tone at 2 kS/s (doc/record.rst), the plots draw
+the datasheet's curves, and the datasheet is built from a finished sign-off run (by default the
+one that `make test` leaves in build/signoff).
+
+    make record
     make plots
+    make datasheet
 
 The tests are the pytest suite of the measurement and trim code, then the whole sign-off run. CI
 calls this command.
@@ -153,7 +161,7 @@ calls this command.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides
-ngspice, xschem, Magic, netgen, KLayout and Python 3 with numpy and pytest. `make test` ends in
+ngspice, xschem, Magic, netgen, KLayout and Python 3 with numpy, matplotlib and pytest. `make test` ends in
 two runs. `signoff run signoff/bioamp.toml` simulates every bench of the macro, with the drawn ota
 extracted, at the typical, slow and fast corners with short fixed-seed mismatch runs, and holds
 each figure to the specification's limits. `signoff run signoff/ota.toml` judges the drawn ota
@@ -164,7 +172,9 @@ CI prints that list.
 
 Each run also plants deliberate faults in a copy of the project. The follower's compensation
 typed as two units instead of seventeen (tests/cases/follower_cc_two_units.patch) must fail the
-follower's phase margin row. One quad unit with its gate on the other input
+follower's phase margin row. Both input capacitors typed as ten units instead of one hundred
+(tests/cases/input_capacitor_ten_units.patch) must fail the gain row, and the model's gain falls
+with it, because the model bench measures the smaller Cin. One quad unit with its gate on the other input
 (tests/cases/quad_gate_on_other_input.patch) and the ota's recycling stacks cut to one unit
 (tests/cases/short_recycling_stacks.patch) must fail LVS of the drawn ota. The last patch is also
 a fault of signoff/bioamp.toml, where the noise row no longer catches it because the macro
@@ -178,7 +188,7 @@ simulates the drawn ota. It stands in signoff/pending as a listed miss.
 | layout | the ota drawn in Magic (ota.tcl with quad.tcl and mirror.tcl, make layout) and the plot script of doc/layout.png |
 | spice | the macro bioamp, hand-written above the leaf cells, with estimated wire loads |
 | benches | ngspice testbenches and the bench fixture (electrodes, pin drivers, ADC sampling) |
-| bioamp | tone measurement, production trim and the trim bench, in Python |
+| bioamp | tone measurement, production trim and the trim bench, the behavioural model and its bench, the records, the plots and the datasheet generator, in Python |
 | tests | pytest tests, with hand-written inputs and the planted faults in tests/cases |
 | signoff | the sign-off configurations of the macro and of the drawn ota, the locked limits and the pending list |
 | crossings | the corner-crossing configuration and its make target, run outside CI |

@@ -1,0 +1,5 @@
+# diagram
+
+```
+ elp ─ Cin ─ ota ─ fvf ─ out
+```
