@@ -28,11 +28,15 @@ COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 CURVES = (
-    ("gain.png", "Gain and phase from the electrode pair to out against frequency."),
-    ("noise.png", "Input-referred noise density, with the model's fit."),
-    ("supply.png", "Supply current against the trim code."),
-    ("record_noise.png", "The model's 10 s record of the output noise."),
-    ("record_tone.png", "The model's 10 s record of a 40 Hz tone."),
+    ("gain.png", "Gain and phase from the electrode pair to out against frequency at tt, from the model "
+     "with the parameters of the model bench (make plots)."),
+    ("noise.png", "Input-referred noise density at tt: the transistors' (extracted ota, schematic bias, "
+     "coupling and follower) and the model's fit (make plots)."),
+    ("supply.png", "Supply current against the trim code at tt: the transistors at codes 0, 7 and 15 and "
+     "the model's line (make plots)."),
+    ("record_noise.png", "The model's 10 s record of the input-referred noise at tt, with the model's "
+     "density over it (make record)."),
+    ("record_tone.png", "The model's 10 s record of a 2 mVpp 40 Hz tone at out at tt (make record)."),
 )
 LAYOUT_CAPTION = "The drawn ota, plotted from its GDS."
 
@@ -591,11 +595,15 @@ def sections(settings, config, rows, statuses):
             f"the continuous .noise figure. It leaves out the shot noise of the junctions on inp and "
             f"inn (the pseudo-resistor elements and the reset switches), because ngspice does not "
             f"simulate it. The model estimates that share.")
-    measured = [row for row in model_rows if row["figures"]]
-    if measured:
-        text += " In this run the model gives: " + "; ".join(
-            f"{describe(row).lower()} {span(list(row['figures'].values()), row['spec']['unit'])}"
-            for row in measured) + "."
+    estimates = [row for row in model_rows if row["figures"]
+                 and row["name"] in ("model_junction_noise", "model_aliased_noise")]
+    if estimates:
+        text += (" The model's rows above give two estimates beside the transistors' figure: "
+                 + " and ".join(f"{describe(row)[0].lower()}{describe(row)[1:]} "
+                                f"({span(list(row['figures'].values()), row['spec']['unit'])})"
+                                for row in estimates)
+                 + ". The second applies to the sampled output, which the continuous .noise does not "
+                 "show.")
     else:
         open_rows = [row["name"] for row in model_rows if row["pending"]]
         if open_rows:

@@ -61,4 +61,39 @@ transistor noise       noise: the circuit of the noise bench
 Results
 -------
 
-RESULTS
+The figures below were printed by ``make test`` on commit 6d82b32 (model bench and the macro's
+benches, extracted ota, schematic bias, coupling and follower). The transistors' gain and band
+edges are the ac bench's nominal figures, and their supply current is the model bench's reading
+at code 7.
+
+================================ ================= ================= =================
+figure, transistors / model      tt                ss                ff
+================================ ================= ================= =================
+noise, 1 Hz to 500 Hz (uVrms)    2.999 / 2.957     2.953 / 2.913     3.112 / 3.490
+noise_error_pct (at most 20)     1.41              1.35              12.14
+gain at 100 Hz (dB)              39.874 / 39.937   39.877 / 39.922   39.878 / 39.939
+high-pass corner (Hz)            0.0106 / 0.0100   0.00191 / 0.00217 0.884 / 0.889
+upper corner (Hz)                3468 / 3400       3217 / 3170       3528 / 3460
+supply at code 7 (uA)            2.379 / 2.378     2.354 / 2.354     2.389 / 2.387
+================================ ================= ================= =================
+
+The model reads 12 % high at ff because its branch term is 4kTg of the whole pseudo-resistor
+branch (1.0 pS a side at ff), while ngspice gives no noise to the junctions inside that branch.
+At tt and ss the branch conducts a hundred times less and the OTA sets the figure.
+
+The estimates beside it are 0.22 uVrms, 0.08 uVrms and 2.39 uVrms for the switch junctions
+(gj of 24 fS, 4.6 fS and 1.9 pS a side) and 4.00 uVrms, 3.68 uVrms and 4.33 uVrms for the noise
+that sampling folds into the band, at tt, ss and ff. Added in power to the transistors' figure,
+the noise of the sampled output comes to about 5.0 uVrms at tt and 5.8 uVrms at ff, where the
+junction estimate counts too. Only the continuous figure is a row of the specification.
+
+The parameters at tt are Cin 20.60 pF, Cf 0.206 pF, Cp 0.590 pF, g 12.9 fS, gj 24.3 fS, A0
+93.8 dB, gm 19.59 uS, Cout 8.85 pF, N0 (82.6 nV/rtHz)^2, K (867 nV)^2, follower gain 0.994 with a
+level shift of -0.399 V and 571 kHz of bandwidth, and supply 2.047 uA, 2.379 uA and 2.756 uA at
+codes 0, 7 and 15.
+
+The circuit fault tests/cases/input_capacitor_ten_units.patch types both input capacitors as ten
+units. On a copy with the patch the model bench measured Cin as 2.06 pF and the model's gain at
+tt fell from 39.94 dB to 19.96 dB, beside 19.90 dB from the ac bench (``signoff sim
+signoff/bioamp.toml model`` and ``ac``, ``--corner tt``, on commit 31f99d0 with the model files of
+commit 6d82b32). The gain row catches it in the sign-off run.

@@ -36,9 +36,8 @@ Results at tt
 -------------
 
 The figures below come from the model, with parameters from the model bench at tt (extracted
-ota, schematic bias, coupling and follower). The run was made from commit 31f99d0 with
-bioamp/model.py, bioamp/model_bench.py and the model bench's entry in signoff/bioamp.toml taken
-from the working tree, where they were not yet committed. It completed without a failure.
+ota, schematic bias, coupling and follower), printed by ``make record`` on commit 6d82b32. The
+run completed without a failure.
 
 ====================================== ============ ============ ===========
 figure                                 record       model        name

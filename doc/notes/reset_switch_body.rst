@@ -41,4 +41,4 @@ The junctions' noise is not simulated, because ngspice gives the MOS junctions n
 zero bias a junction of 1.7 pS has a current noise of 4kTG, about 1.8e-16 A/rtHz at 70 C. On inn
 it reaches the output through Cf, which gives an estimated 1.6 uVrms referred to the input from
 1 Hz to 500 Hz, and on inp, behind 20 pF, about 1.4 uVrms. These are estimates, and the model
-adds them to the noise figure.
+gives its own estimate beside the noise figure (document Behavioural model, section Results).

@@ -47,12 +47,14 @@ supply ramp.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/bioamp.toml` inside `.ci/run` on a clean
-clone of commit 73ae743. The ota is the extracted layout (capacitance only), and bias, coupling and
-fvf are their schematic netlists, so signoff's table calls the rows met on the schematic. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C).
-Rows with mismatch give the worst of 20 fixed-seed samples a corner. doc/layout.rst sets each row
-beside its figure with the ota's schematic.
+Every figure below was printed by `signoff run signoff/bioamp.toml` in `make test` on commit
+6d82b32, the run that the datasheet is built from. The ota is the extracted layout (capacitance
+only), and bias, coupling and fvf are their schematic netlists, so signoff's table calls the rows
+met on the schematic. The model rows come from the model with its parameters from the model
+bench at the same corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff
+(1.98 V, 70 C, low R and C). Rows with mismatch give the worst of 20 fixed-seed samples a corner.
+The document OTA layout (section Schematic against extracted) sets each row beside its figure
+with the ota's schematic.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -79,22 +81,26 @@ beside its figure with the ota's schematic.
 | OTA output offset from vref, worst sample (mV) | at most 20, own row | 4.23 | 4.12 | 4.40 |
 | ota_out centre during the tone (mV) | at most 20, own row | 0.41 | 0.66 | 0.54 |
 | recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 185 |
-| model noise against transistors (%) | at most 20 | not built | | |
+| model noise against transistors (%) | at most 20 | 1.41 | 1.35 | 12.14 |
+| model noise, 1 Hz to 500 Hz (uVrms) | reported | 2.957 | 2.913 | 3.490 |
+| model gain at 100 Hz (dB) | reported | 39.937 | 39.922 | 39.939 |
+| model high-pass and upper corners (Hz) | reported | 0.0100, 3400 | 0.00217, 3170 | 0.889, 3460 |
+| model supply current at code 7 (uA) | reported | 2.378 | 2.354 | 2.387 |
 
-The drawn ota alone (`signoff run signoff/ota.toml`, same run) has no DRC violation, matches its
+The drawn ota alone (`signoff run signoff/ota.toml`, same `make test`) has no DRC violation, matches its
 schematic in LVS (64 devices, 8 ports), covers 101.0 um x 114.5 um (11,569 um2) with 1635 fF of
 wiring capacitance, and gives an open-loop DC gain of 92.9 dB, 92.3 dB and 91.5 dB at tt, ss and
 ff (row of its own, at least 85 dB).
 
-Two rows and one planted fault are open, and signoff/pending lists them. Recovery is out of reach with this
+One row and one planted fault are open, and signoff/pending lists them. Recovery is out of reach with this
 pseudo-resistor: a 50 mV step on an electrode leaves ota_out outside 0.15 V of vref for 14.5 s at
 tt and over 120 s at ss (make recovery-long, the recovery bench with a 120 s bound, schematic,
 before the reset switches were added), because the pseudo-resistors that keep the high-pass
 corner under 3 Hz at ff conduct too little when cold. The design note Recovery after an electrode
 step gives the analysis and three recorded attempts, the best of which reaches 17.3 s at ss. A low
 pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step. The
-model_noise row waits for the Python model, which is not built yet. The datasheet and the fault
-that needs the model are not built either, and signoff/pending lists each of them.
+planted fault on the ota's recycling stacks is a listed miss since the ota is drawn (Sign-off,
+below).
 
 Wake and restore read 0 us because ota_out never leaves the 0.12 V window after en rises. rst is
 released 122 us to 133 us after en at tt, 128 us to 141 us at ss and 89 us to 98 us at ff, and
@@ -104,7 +110,10 @@ a clean clone of commit ca6042c).
 The noise figure is the continuous .noise figure. It leaves out the shot noise of the junctions on
 inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not model
 it. The design note Reset switches moved the inputs off vref estimates the switches' share at
-about 1.6 uVrms on inn and 1.4 uVrms on inp at ff, and the model will add these estimates. THD is
+about 1.6 uVrms on inn and 1.4 uVrms on inp at ff. The model's estimate of the switch junctions'
+noise, from the conductance that its bench measures, is 2.39 uVrms at ff and 0.22 uVrms at tt,
+and it estimates the noise that 2 kS/s sampling folds into the band at 4.0 uVrms to 4.3 uVrms
+(document Behavioural model, section Results). THD is
 taken from the value that the 2 pF capacitor holds in the 90 ns between the sampling switch opening
 and the reset, where it is flat. Figures below 0.01 % depend on that read point and on the
 transient's time step. At tt the tran bench gives 0.004 % to 0.018 % when read up to 50 us
@@ -144,8 +153,8 @@ The ota is drawn by a Magic script in batch, and its plot for doc/layout.png is 
 
     make layout
 
-The behavioural model (doc/model.rst) takes its parameters from the model bench at tt. The
-records run it on 10 s of noise and of the 40 Hz tone at 2 kS/s (doc/record.rst), the plots draw
+The behavioural model (document Behavioural model) takes its parameters from the model bench at tt. The
+records run it on 10 s of noise and of the 40 Hz tone at 2 kS/s (document Model records), the plots draw
 the datasheet's curves, and the datasheet is built from a finished sign-off run (by default the
 one that `make test` leaves in build/signoff).
 
