@@ -1,16 +1,13 @@
 import json
 import math
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from bioamp import model
 from bioamp.trim import TrimError, parse_reading
-from bioamp.trim_bench import BenchError, Settings, condition_header, simulate
+from bioamp.trim_bench import BenchError, Settings, condition_header, run_ngspice, simulate
 
 SUPPLY_CODES = (0, 7, 15)
 VREF = 0.8
@@ -150,18 +147,9 @@ quit 0
 
 
 def run_deck(settings, name, text):
-    deck = settings.folder / f"{name}.sp"
-    log = settings.folder / f"{name}.log"
-    deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=settings.folder, env=environment,
-                          capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+    output, log = run_ngspice(settings.folder, name, text)
     if failure := re.search(r"(?im)^.*\b(error|aborted|failed)\b.*$", output):
-        raise BenchError(f"ngspice reported '{failure[0].strip()}' on {deck}, see {log}")
+        raise BenchError(f"ngspice reported '{failure[0].strip()}' in {log}")
     return output
 
 

@@ -119,20 +119,24 @@ def deck_text(settings, code, vdd, temp):
     ])
 
 
-def simulate(settings, code, vdd, temp):
-    name = f"code{code:02d}_{temp:g}c_{vdd:g}v".replace(".", "p").replace("-", "m")
-    deck = settings.folder / f"{name}.sp"
-    log = settings.folder / f"{name}.log"
-    deck.write_text(deck_text(settings, code, vdd, temp))
-
+def run_ngspice(folder, name, text):
+    # writes NAME.sp, runs it in the folder and keeps its output in NAME.log
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=settings.folder, env=environment,
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
-
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+    return output, log
+
+
+def simulate(settings, code, vdd, temp):
+    name = f"code{code:02d}_{temp:g}c_{vdd:g}v".replace(".", "p").replace("-", "m")
+    output, log = run_ngspice(settings.folder, name, deck_text(settings, code, vdd, temp))
     try:
         return supply_reading(output)
     except (BenchError, TrimError) as error:

@@ -86,7 +86,7 @@ review of the reset while disabled by reading and hand calculation, before it wa
      - f_high near 3.5 kHz at typical. The model prints the folded figure beside the .noise
        figure, as an estimate.
      - model bench, row model_aliased_noise (4.00 uVrms at tt, 4.33 uVrms at ff, make test on
-       commit 6d82b32); make record
+       commit 5e7ae7c); make record
    * - S1
      - ngspice takes a SIN source's value at t = 0 for the transient's operating point. With
        cosine phase the coupling capacitors settle with the +1 mV peak applied, so ota_out

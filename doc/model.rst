@@ -61,7 +61,7 @@ transistor noise       noise: the circuit of the noise bench
 Results
 -------
 
-The figures below were printed by ``make test`` on commit 6d82b32 (model bench and the macro's
+The figures below were printed by ``make test`` on commit 5e7ae7c (model bench and the macro's
 benches, extracted ota, schematic bias, coupling and follower). The transistors' gain and band
 edges are the ac bench's nominal figures, and their supply current is the model bench's reading
 at code 7.

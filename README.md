@@ -48,7 +48,7 @@ supply ramp.
 ## Results
 
 Every figure below was printed by `signoff run signoff/bioamp.toml` in `make test` on commit
-6d82b32, the run that the datasheet is built from. The ota is the extracted layout (capacitance
+5e7ae7c, the run that the datasheet is built from. The ota is the extracted layout (capacitance
 only), and bias, coupling and fvf are their schematic netlists, so signoff's table calls the rows
 met on the schematic. The model rows come from the model with its parameters from the model
 bench at the same corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff

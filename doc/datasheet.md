@@ -47,7 +47,7 @@ The benches run at these corners.
 
 ## Electrical characteristics
 
-Every figure in this datasheet was printed by the sign-off run in build/signoff/bioamp (the macro) and build/signoff/ota (the drawn ota alone), on a checkout of commit 6d82b32, with uncommitted changes in the work tree. signoff's verdict was OPEN for the macro and PASS for the ota. Rows with mismatch give the worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for an upper limit and the nearest a limit for a two-sided row. A blank cell is a corner the row does not cover. The status is signoff's, and a row in the pending list is open.
+Every figure in this datasheet was printed by the sign-off run in build/signoff/bioamp (the macro) and build/signoff/ota (the drawn ota alone), on a checkout of commit 5e7ae7c. signoff's verdict was OPEN for the macro and PASS for the ota. Rows with mismatch give the worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for an upper limit and the nearest a limit for a two-sided row. A blank cell is a corner the row does not cover. The status is signoff's, and a row in the pending list is open.
 
 | row | description | limit | unit | tt | ss | ff | status | source |
 |---|---|---|---|---|---|---|---|---|
