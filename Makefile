@@ -23,7 +23,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/ota.mag
 
-build/layout/ota.mag: layout/ota.tcl layout/quad.tcl layout/mirror.tcl
+build/layout/ota.mag: layout/ota.tcl layout/quad.tcl layout/mirror.tcl xschem/sizes.json
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ota.tcl > magic.log 2>&1
 	@test -s $@ || { echo "no ota.mag, see build/layout/magic.log"; exit 1; }

@@ -52,6 +52,8 @@ device of every stack, and row r holds stack (r + c) mod 4 at column c. Every st
 row and every column once, so the diode stack and its three copies share one centroid and a
 gradient cannot skew the ratio of 3. Dummy rows lie above and below each group, and the row
 between the groups serves both.
+The number of devices in series in a stack is read from xschem/sizes.json, the
+size table that the schematic is typed from, so a change there redraws both.
 
 The load mirror is a cross quad, M6a on one diagonal and M6b on the other, with every unit's
 source on the same side.

@@ -13,6 +13,12 @@ select clear
 # skew the ratio of 3. a stack steps down one row (row 0 wraps to row 3) at
 # each column gap, where its jog runs on metal1 across and metal2 up.
 
+# the number of devices in series a stack comes from the size table, like the schematic
+package require json
+set file [open [file join [file dirname [info script]] .. xschem sizes.json]]
+set series [dict get [json::json2dict [read $file]] ota mir_series]
+close $file
+
 set ring 0.6
 set pitch_x 23.52
 set pitch_y 3.8
@@ -20,7 +26,8 @@ set edge 10.26
 set inner 10.03
 set column0 13.96
 set row0 2.5
-set width [expr {$column0 + 3 * $pitch_x + $edge + 0.7 + $ring}]
+# the ports keep their places whatever the length of the stacks
+set width [expr {max($column0 + ($series - 1) * $pitch_x + $edge + 0.7 + $ring, 85.0)}]
 set height [expr {$row0 + 10 * $pitch_y + 1.9 + $ring}]
 
 # left channel tracks, in port order
@@ -42,19 +49,20 @@ set stacks {a b0 b1 b2}
 for {set i 0} {$i < 11} {incr i} {
     set y($i) [expr {$row0 + $i * $pitch_y}]
 }
-for {set c 0} {$c < 4} {incr c} {
+for {set c 0} {$c < $series} {incr c} {
     set x($c) [expr {$column0 + $c * $pitch_x}]
 }
+set last [expr {$series - 1}]
 
 foreach i {0 5 10} {
-    for {set c 0} {$c < 4} {incr c} {
+    for {set c 0} {$c < $series} {incr c} {
         device MD${i}_$c nfet_01v8 $x($c) $y($i) w 2.5 l 20 nf 1 m 1 guard 0
     }
 }
 
 foreach {group base diode copy} $groups {
     for {set r 0} {$r < 4} {incr r} {
-        for {set c 0} {$c < 4} {incr c} {
+        for {set c 0} {$c < $series} {incr c} {
             set stack [lindex $stacks [expr {($r + $c) % 4}]]
             device ${group}${stack}_$c nfet_01v8 $x($c) $y([expr {$base + $r}]) \
                 w 2.5 l 20 nf 1 m 1 guard 0
@@ -81,7 +89,7 @@ foreach {x0 y0 x1 y1} [list $cut $cut [expr {$width - $cut}] [expr {$ring - $cut
 # taps down the column gaps
 # with 20 um channels the ring alone leaves the middle of the array out of
 # reach of LU.2 (15 um), so every gap gets a tap strip joined to the ring on li
-for {set c 0} {$c < 3} {incr c} {
+for {set c 0} {$c < $last} {incr c} {
     set xg [expr {$x($c) + $pitch_x / 2}]
     rect psubdiff [expr {$xg - 0.205}] 0 [expr {$xg + 0.205}] $height
     rect locali [expr {$xg - 0.205}] 0 [expr {$xg + 0.205}] $height
@@ -100,7 +108,7 @@ rect metal1 $ring [expr {$y(10) - 1.64}] [expr {$width - $ring}] [expr {$height 
 
 foreach {group base diode copy} $groups {
     set gate $track($diode)
-    set right [expr {$x(3) + 9.98}]
+    set right [expr {$x($last) + 9.98}]
 
     # gate bars
     for {set r 0} {$r < 4} {incr r} {
@@ -124,14 +132,14 @@ foreach {group base diode copy} $groups {
         lappend vias $track($net) $yr
     }
 
-    # sources of column 3 to the ring
+    # sources of the last column to the ring
     for {set r 0} {$r < 4} {incr r} {
         set yr $y([expr {$base + $r}])
-        rect metal1 [expr {$x(3) + $inner}] [expr {$yr - 0.3}] [expr {$width - $ring}] [expr {$yr + 0.3}]
+        rect metal1 [expr {$x($last) + $inner}] [expr {$yr - 0.3}] [expr {$width - $ring}] [expr {$yr + 0.3}]
     }
 
     # series jogs in the column gaps
-    for {set c 0} {$c < 3} {incr c} {
+    for {set c 0} {$c < $last} {incr c} {
         for {set r 0} {$r < 4} {incr r} {
             set xt [expr {$x($c) + $edge + 0.45 + 0.7 * $r}]
             set leave [expr {$y([expr {$base + $r}]) - 0.6}]

@@ -92,15 +92,13 @@ schematic in LVS (64 devices, 8 ports), covers 101.0 um x 114.5 um (11,569 um2) 
 wiring capacitance, and gives an open-loop DC gain of 92.9 dB, 92.3 dB and 91.5 dB at tt, ss and
 ff (row of its own, at least 85 dB).
 
-One row and one planted fault are open, and signoff/pending lists them. Recovery is out of reach with this
+One row is open, and signoff/pending lists it. Recovery is out of reach with this
 pseudo-resistor: a 50 mV step on an electrode leaves ota_out outside 0.15 V of vref for 14.5 s at
 tt and over 120 s at ss (make recovery-long, the recovery bench with a 120 s bound, schematic,
 before the reset switches were added), because the pseudo-resistors that keep the high-pass
 corner under 3 Hz at ff conduct too little when cold. The design note Recovery after an electrode
 step gives the analysis and three recorded attempts, the best of which reaches 17.3 s at ss. A low
-pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step. The
-planted fault on the ota's recycling stacks is a listed miss since the ota is drawn (Sign-off,
-below).
+pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step.
 
 Wake and restore read 0 us because ota_out never leaves the 0.12 V window after en rises. rst is
 released 122 us to 133 us after en at tt, 128 us to 141 us at ss and 89 us to 98 us at ff, and
@@ -179,15 +177,15 @@ open-loop DC gain on the extracted netlist. Only a last line of SIGNOFF PASS is 
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and
 CI prints that list.
 
-Each run also plants deliberate faults in a copy of the project. The follower's compensation
-typed as two units instead of seventeen (tests/cases/follower_cc_two_units.patch) must fail the
-follower's phase margin row. Both input capacitors typed as ten units instead of one hundred
+Each run also plants deliberate faults in a copy of the project. The ota's recycling stacks cut to
+one unit in the size table (tests/cases/short_recycling_stacks.patch), from which the schematic
+and the layout are both drawn, must fail the noise row. The follower's compensation typed as two
+units instead of seventeen (tests/cases/follower_cc_two_units.patch) must fail the follower's
+phase margin row. Both input capacitors typed as ten units instead of one hundred
 (tests/cases/input_capacitor_ten_units.patch) must fail the gain row, and the model's gain falls
-with it, because the model bench measures the smaller Cin. One quad unit with its gate on the other input
-(tests/cases/quad_gate_on_other_input.patch) and the ota's recycling stacks cut to one unit
-(tests/cases/short_recycling_stacks.patch) must fail LVS of the drawn ota. The last patch is also
-a fault of signoff/bioamp.toml, where the noise row no longer catches it because the macro
-simulates the drawn ota. It stands in signoff/pending as a listed miss.
+with it, because the model bench measures the smaller Cin. One quad unit with its gate on the
+other input (tests/cases/quad_gate_on_other_input.patch) must fail LVS of the drawn ota, and so
+must the recycling-stack patch when the layout is not redrawn after it.
 
 ## Files
 
