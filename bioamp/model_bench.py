@@ -7,7 +7,7 @@ import numpy as np
 
 from bioamp import model
 from bioamp.trim import TrimError, parse_reading
-from bioamp.trim_bench import BenchError, Settings, condition_header, run_ngspice, simulate
+from bioamp.trim_bench import BenchError, Settings, check_log, condition_header, run_ngspice, simulate
 
 SUPPLY_CODES = (0, 7, 15)
 VREF = 0.8
@@ -85,13 +85,11 @@ let g_total = -real(i(vinn))
 let c_in = imag(i(veln))/w
 let c_f = imag(i(vout))/w
 let g_branch = real(i(vout))
-let g_vref = real(i(vref))
 echo "c_total = $&c_total"
 echo "g_total = $&g_total"
 echo "c_in = $&c_in"
 echo "c_f = $&c_f"
 echo "g_branch = $&g_branch"
-echo "g_vref = $&g_vref"
 quit 0
 .endc
 .end
@@ -148,8 +146,10 @@ quit 0
 
 def run_deck(settings, name, text):
     output, log = run_ngspice(settings.folder, name, text)
-    if failure := re.search(r"(?im)^.*\b(error|aborted|failed)\b.*$", output):
-        raise BenchError(f"ngspice reported '{failure[0].strip()}' in {log}")
+    try:
+        check_log(output)
+    except BenchError as error:
+        raise BenchError(f"{error}, see {log}") from None
     return output
 
 
@@ -183,7 +183,7 @@ def spectrum(path):
 def measure(settings):
     ota = values(run_deck(settings, "ota", ota_deck(settings)), ["ota_gain_db", "ota_gain_1k_db", "ota_gm"], "ota")
     network = values(run_deck(settings, "coupling", coupling_deck(settings)),
-                     ["c_total", "g_total", "c_in", "c_f", "g_branch", "g_vref"], "coupling")
+                     ["c_total", "g_total", "c_in", "c_f", "g_branch"], "coupling")
     follower = values(run_deck(settings, "follower", follower_deck(settings)),
                       ["follower_shift", "follower_gain", "follower_bandwidth"], "follower")
     macro = values(run_deck(settings, "noise", noise_deck(settings)), ["transistor_noise_uvrms"], "noise")

@@ -72,10 +72,14 @@ def read_log_value(text, name=READING):
     return parse_reading(found[0])
 
 
-def supply_reading(log):
+def check_log(log):
     # ngspice exits with 0 after a failed measure, so its log is searched for the failure
     if failure := re.search(r"(?im)^.*\b(error|aborted|failed)\b.*$", log):
         raise BenchError(f"ngspice reported '{failure[0].strip()}'")
+
+
+def supply_reading(log):
+    check_log(log)
     return read_log_value(log)
 
 
