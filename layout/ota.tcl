@@ -75,7 +75,7 @@ set quad_y [expr {$mirror_h + $channel}]
 select cell quad
 move to 0um ${quad_y}um
 select clear
-lassign [bbox quad] - - quad_w quad_top
+lassign [bbox quad] - - quad_w
 set ox [expr {$quad_w + 1.5}]
 set oy $quad_y
 
