@@ -2,7 +2,7 @@ CORNER ?= tt
 SEED ?= 7
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-CELLS := bias ota coupling fvf
+CELLS := bias ota coupling fvf detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 

@@ -14,9 +14,10 @@ xhold1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
 
-* 100 nA reference sink, en and the trim code through 1 kohm.
-* en sits at enable, moves to enable_mid at en_first and to enable_last at en_second.
-.subckt pins ibias en trim3 trim2 trim1 trim0 code=7 enable=1 sink=1
+* 100 nA reference sink, en, fast and the trim code through 1 kohm, and the
+* microcontroller's input on ovl. en sits at enable, moves to enable_mid at
+* en_first and to enable_last at en_second.
+.subckt pins ibias en trim3 trim2 trim1 trim0 fast ovl code=7 enable=1 sink=1 fast_on=1
 + enable_mid=enable enable_last=enable en_first=1 en_second=2
 ibias ibias 0 dc {sink*100n}
 rshunt ibias 0 1g
@@ -31,18 +32,21 @@ vtrim1 trim1_drive 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 dc {vdd*(code-2*floor(code/2))}
 rtrim0 trim0_drive trim0 1k
+vfast fast_drive 0 dc {vdd*fast_on}
+rfast fast_drive fast 1k
+covl ovl 0 5p
 .ends
 
 * sp and sn are the signal ends of the electrode pair, returned to the body at vref.
 * clocked=0 holds the sampling switch closed and the reset switch open.
-.subckt fixture vdd vdda sp sn vref out hold code=7 enable=1 clocked=1 noisy=1 sink=1
+.subckt fixture vdd vdda sp sn vref out hold code=7 enable=1 clocked=1 noisy=1 sink=1 fast_on=1
 + enable_mid=enable enable_last=enable en_first=1 en_second=2
-xdut vdd 0 elp eln vref ibias en trim3 trim2 trim1 trim0 out bioamp
+xdut vdd 0 elp eln vref ibias en trim3 trim2 trim1 trim0 out fast ovl bioamp
 xelectrode_p sp elp electrode offset=0.05 noisy={noisy}
 xelectrode_n sn eln electrode offset=-0.05 noisy={noisy}
 
-xpins ibias en trim3 trim2 trim1 trim0 pins code={code} enable={enable} sink={sink}
-+ enable_mid={enable_mid} enable_last={enable_last} en_first={en_first} en_second={en_second}
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code={code} enable={enable} sink={sink}
++ fast_on={fast_on} enable_mid={enable_mid} enable_last={enable_last} en_first={en_first} en_second={en_second}
 
 * 2 kS/s, 50 % duty, 10 ns edges through 1 kohm, reset kept 100 ns clear of sampling
 vsample sample_drive 0 pulse({vdd*(1-clocked)} {vdd} 0 10n 10n 249.99u 500u)

@@ -4,14 +4,16 @@ subhertzbioamp ota_ol: ota open-loop gain over the output swing, bias cell at co
 * bias and follower as the fixture where a configuration does not list them
 .include ../build/xschem/bias.spice
 .include ../build/xschem/fvf.spice
+.include ../build/xschem/detector.spice
 
 vdd vdd 0 {vdd}
+vref vref 0 0.8
 .param code=7
 
 * bias cell as the fixture drives it, on its own supply probe
 vsense_bias vdd vdd_bias 0
-xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst bias
-xpins ibias en trim3 trim2 trim1 trim0 pins code={code}
+xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst restore restore_b bias
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code={code}
 vsense_tail tail_bias tail 0
 vsense_ifvf ifvf_bias ifvf 0
 cw_tail tail 0 10f
@@ -25,6 +27,7 @@ xota vdd_ota 0 inp inn ota_out tail vcn vcp ota
 * output load as in the macro: follower with the sampling capacitor, wires,
 * and Cf in series with Cin seen from ota_out
 xfvf vdd 0 ota_out out ifvf fvf
+xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 cw_ota_out ota_out 0 20f
 cw_out out 0 20f
 cfeedback ota_out 0 0.2p

@@ -3,11 +3,13 @@ subhertzbioamp pm_fvf: follower loop gain at the m2 gate by tian's two injection
 .include fixture.inc
 
 vdd vdd 0 {vdd}
+vref vref 0 0.8
 vin in 0 0.8
 
 * bias cell as the fixture drives it, code 7
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp x en_b rst bias
-xpins ibias en trim3 trim2 trim1 trim0 pins code=7
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp x en_b rst restore restore_b bias
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
+xdetector vdd 0 ibias en en_b fast in vref rst ovl restore restore_b detector
 
 * ota tail held near its operating level
 vtail tail 0 1.2

@@ -7,10 +7,11 @@ vref vref 0 0.8
 
 * the blocks as the macro wires them, with the loop opened between the ota
 * output and the out pin of the coupling cell
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b_bias rst_bias bias
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b_bias rst_bias restore restore_b bias
 xcoupling 0 elp eln vref inp inn rst en_b feedback coupling
 xota vdd 0 inp inn ota_out tail vcn vcp ota
 xfvf vdd 0 ota_out out ifvf fvf
+xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 
 * wire loads, the feedback wire on the coupling side of the break
 cw_inp inp 0 10f
@@ -37,7 +38,7 @@ xelectrode_p vref elp electrode offset=0.05
 xelectrode_n vref eln electrode offset=-0.05
 
 * bias pins as the fixture drives them, code 7
-xpins ibias en trim3 trim2 trim1 trim0 pins code=7
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
 
 * sampling switch held closed onto the 2 pF
 vsample sample 0 {vdd}

@@ -15,12 +15,14 @@ vref vref 0 pwl(0 0 {ramp} 0.8)
 vsense_bias vdd vdd_bias 0
 vsense_ota vdd vdd_ota 0
 vsense_fvf vdd vdd_fvf 0
-xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst bias
+vsense_detector vdd vdd_detector 0
+xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst restore restore_b bias
 vsense_tail tail_bias tail 0
 vsense_ifvf ifvf_bias ifvf 0
 xcoupling 0 elp eln vref inp inn rst en_b ota_out coupling
 xota vdd_ota 0 inp inn ota_out tail vcn vcp ota
 xfvf vdd_fvf 0 ota_out out ifvf fvf
+xdetector vdd_detector 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 
 * wire loads
 cw_inp inp 0 10f
@@ -34,13 +36,18 @@ cw_vcp vcp 0 10f
 cw_ifvf ifvf 0 10f
 cw_rst rst 0 10f
 cw_en_b en_b 0 10f
+cw_restore restore 0 10f
+cw_restore_b restore_b 0 10f
+cw_ovl ovl 0 20f
 
 * electrodes with their offsets, returned to vref
 xelectrode_p vref elp electrode offset=0.05
 xelectrode_n vref eln electrode offset=-0.05
 
-* en and code 7 tied to the ramp through 1 kohm, 100 nA sink on ibias
+* en, fast and code 7 tied to the ramp through 1 kohm, 100 nA sink on ibias
 ren vdd en 1k
+rfast vdd fast 1k
+covl ovl 0 5p
 rtrim3 0 trim3 1k
 rtrim2 vdd trim2 1k
 rtrim1 vdd trim1 1k
@@ -69,7 +76,7 @@ let ramp_end = 10u
 let current_tail = i(vsense_tail)
 let current_ifvf = i(vsense_ifvf)
 let current_branch = i(vsense_bias) - i(vsense_tail) - i(vsense_ifvf) - i(vsense_ibias)
-let current_supply = i(vsense_bias) + i(vsense_ota) + i(vsense_fvf)
+let current_supply = i(vsense_bias) + i(vsense_ota) + i(vsense_fvf) + i(vsense_detector)
 
 let t_settle = 0
 foreach name tail ifvf branch supply

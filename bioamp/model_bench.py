@@ -63,8 +63,9 @@ def coupling_deck(settings):
     # held apart, so that its transconductance does not add to the feedback branch.
     return preamble(settings, "model: coupling network at the operating point") + f"""
 vdd vdd 0 {{vdd}}
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst bias
-xpins ibias en trim3 trim2 trim1 trim0 pins code=7
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst restore restore_b bias
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
+xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 xota vdd 0 inp inn ota_held tail vcn vcp ota
 xcoupling 0 elp eln vref inp inn rst en_b ota_out coupling
 vref vref 0 {VREF}
@@ -99,9 +100,11 @@ quit 0
 def follower_deck(settings):
     return preamble(settings, "model: follower with the sampling capacitor") + f"""
 vdd vdd 0 {{vdd}}
-xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst bias
-xpins ibias en trim3 trim2 trim1 trim0 pins code=7
+xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst restore restore_b bias
+xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
+xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 xfvf vdd 0 ota_out out ifvf fvf
+vref vref 0 {VREF}
 vin ota_out 0 dc {VREF} ac 1
 vsample sample 0 {{vdd}}
 vsample_b sample_b 0 0

@@ -7,6 +7,8 @@ V {}
 S {}
 E {}
 B 4 -80 -100 80 140 {}
+L 4 -100 100 -80 100 {}
+L 4 -100 120 -80 120 {}
 L 4 0 -120 0 -100 {}
 L 4 0 140 0 160 {}
 L 4 -100 -60 -80 -60 {}
@@ -35,6 +37,8 @@ B 5 97.5 17.5 102.5 22.5 {name=vcp dir=out}
 B 5 97.5 57.5 102.5 62.5 {name=ifvf dir=out}
 B 5 97.5 97.5 102.5 102.5 {name=en_b dir=out}
 B 5 97.5 117.5 102.5 122.5 {name=rst dir=out}
+B 5 -102.5 97.5 -97.5 102.5 {name=restore dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=restore_b dir=in}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} 85 -115 0 0 0.2 0.2 {}
 T {vdd} 5 -95 0 0 0.15 0.15 {}
@@ -51,3 +55,5 @@ T {vcp} 75 15 0 1 0.15 0.15 {}
 T {ifvf} 75 55 0 1 0.15 0.15 {}
 T {en_b} 75 95 0 1 0.15 0.15 {}
 T {rst} 75 115 0 1 0.15 0.15 {}
+T {restore} -75 95 0 0 0.15 0.15 {}
+T {restore_b} -75 115 0 0 0.15 0.15 {}

@@ -85,7 +85,8 @@ def bias():
 
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "ibias"), ("ipin", "en"), ("ipin", "trim3"),
              ("ipin", "trim2"), ("ipin", "trim1"), ("ipin", "trim0"), ("opin", "tail"), ("opin", "vcn"),
-             ("opin", "vcp"), ("opin", "ifvf"), ("opin", "en_b"), ("opin", "rst")]
+             ("opin", "vcp"), ("opin", "ifvf"), ("opin", "en_b"), ("opin", "rst"), ("ipin", "restore"),
+             ("ipin", "restore_b")]
     for i, (kind, net) in enumerate(ports):
         s.port(-300, -300 + 50 * i, kind, net)
 
@@ -156,8 +157,167 @@ def bias():
           "rst is held high by its capacitance after en rises,\\nso no inverter draws crowbar current at the trip")
     s.mos(7300, 300, "pfet_01v8", "MRU", p["sw_w"], p["sw_l"], dict(D="rst", G="en", S="vdd", B="vdd"),
           "charges rst while en is low")
+
+    # fast restore and power-on reset
+    s.mos(8100, -300, "nfet_01v8", "MRD", p["inv_wn"], p["sw_l"], dict(D="delay", G="restore", S="vss", B="vss"),
+          "clears the delay while the detector restores,\\nso the timer starts again when it lets go")
+    s.mos(8100, 0, "pfet_01v8", "MRR", p["sw_w"], p["sw_l"], dict(D="rst", G="restore_b", S="vdd", B="vdd"),
+          "charges rst while the detector restores, beside MRU")
+    s.cap(8100, 300, "CPOR", p["por_w"], p["por_l"], "vdd", "rst",
+          "power-on reset: about 0.2 pF against the 20 fF on rst,\\nso rst rises with a supply ramp even with en tied high.\\n"
+          "MRC lets go of it once the delay has charged")
     s.write(f"{out}/bias.sch")
+
+
+def gate_pair(s, x, y, p, name, inputs, output, kind, note=None):
+    """two-input static nand or nor, or an inverter when inputs has one net"""
+    wp, wn, l = p["gate_wp"], p["gate_wn"], p["gate_l"]
+    if len(inputs) == 1:
+        s.mos(x, y, "pfet_01v8", f"{name}P", wp, l, dict(D=output, G=inputs[0], S="vdd", B="vdd"), note)
+        s.mos(x, y + 250, "nfet_01v8", f"{name}N", wn, l, dict(D=output, G=inputs[0], S="vss", B="vss"))
+        return
+    a, b = inputs
+    middle = f"{name.lower()}_mid"
+    if kind == "nand":
+        s.mos(x, y, "pfet_01v8", f"{name}PA", wp, l, dict(D=output, G=a, S="vdd", B="vdd"), note)
+        s.mos(x + 400, y, "pfet_01v8", f"{name}PB", wp, l, dict(D=output, G=b, S="vdd", B="vdd"))
+        s.mos(x, y + 250, "nfet_01v8", f"{name}NA", wn, l, dict(D=output, G=a, S=middle, B="vss"))
+        s.mos(x, y + 500, "nfet_01v8", f"{name}NB", wn, l, dict(D=middle, G=b, S="vss", B="vss"))
+    else:
+        s.mos(x, y, "pfet_01v8", f"{name}PA", wp, l, dict(D=middle, G=a, S="vdd", B="vdd"), note)
+        s.mos(x, y + 250, "pfet_01v8", f"{name}PB", wp, l, dict(D=output, G=b, S=middle, B="vdd"))
+        s.mos(x, y + 500, "nfet_01v8", f"{name}NA", wn, l, dict(D=output, G=a, S="vss", B="vss"))
+        s.mos(x + 400, y + 500, "nfet_01v8", f"{name}NB", wn, l, dict(D=output, G=b, S="vss", B="vss"))
+
+
+def detector():
+    s = Sheet()
+    s.text(-60, -700, GENERATED, 0.25)
+    p = P["detector"]
+    w, l, n = p["unit_w"], p["unit_l"], p["stack"]
+    s.text(-60, -650, "overload detector for fast restore: window comparators on ota_out, dwell timer, restore gate", 0.3)
+
+    ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "ibias"), ("ipin", "en"), ("ipin", "en_b"),
+             ("ipin", "fast"), ("ipin", "in"), ("ipin", "vref"), ("ipin", "rst"), ("opin", "ovl"), ("opin", "restore"),
+             ("opin", "restore_b")]
+    for i, (kind, net) in enumerate(ports):
+        s.port(-300, -500 + 50 * i, kind, net)
+
+    # window edges, replicas of the follower's limits
+    for x, name, top in ((100, "MEL", "edge_low"), (900, "MEH", "edge_high")):
+        drain, source = chain(top, name.lower(), n, "vdd")
+        s.mos(x, -300, "pfet_01v8", f"{name}[{n-1}:0]", w, l, dict(D=drain, G="ibias", S=source, B="vdd"),
+              f"{n} bias units in series, about 8 nA" if x == 100 else None)
+    s.mos(100, 0, "nfet_01v8_lvt", "MLR", p["low_replica_w"], p["low_replica_l"],
+          dict(D="edge_low", G="edge_low", S="vss", B="vss"),
+          "low edge: lvt like the follower's m1, at about 8 times its current density,\\n"
+          "so it sits 35 mV to 60 mV above the follower's low clip (m1's vgs)\\n"
+          "and below vref - 0.3 V at every corner. Also the nmos bias line")
+    s.mos(900, 0, "nfet_01v8_lvt", "MHR1", p["high_lvt_w"], p["high_lvt_l"],
+          dict(D="edge_high", G="edge_high", S="edge_mid", B="vss"),
+          "high edge: m1 and m2 of the follower stacked, each at a lower\\n"
+          "current density, so it tracks the high clip (vgs1 + vgs2)\\n"
+          "60 mV to 110 mV below it and stays above vref + 0.3 V")
+    s.mos(900, 300, "nfet_g5v0d10v5", "MHR2", p["high_thick_w"], p["high_thick_l"],
+          dict(D="edge_mid", G="edge_mid", S="vss", B="vss"), "thick oxide like m2")
+
+    # low comparator, pmos pair
+    drain, source = chain("low_tail", "low_tail", n, "vdd")
+    s.mos(1700, -300, "pfet_01v8", f"MLT[{n-1}:0]", w, l, dict(D=drain, G="ibias", S=source, B="vdd"),
+          "low comparator tail, about 8 nA")
+    s.mos(1700, 0, "pfet_01v8_lvt", "MLA", p["pair_w"], p["pair_l"], dict(D="low_mirror", G="in", S="low_tail", B="low_tail"),
+          "pair on ota_out and the low edge, gates only.\nonly the ota_out side is mirrored, the edge side\n"
+          "returns to vss, so nothing switches while ota_out is inside.\\n"
+          "pair and switches share one n-well on low_tail: on vdd,\\nthe switches would drop 0.1 V at ff")
+    s.mos(2100, 0, "pfet_01v8_lvt", "MLB", p["pair_w"], p["pair_l"], dict(D="vss", G="edge_low", S="low_edge_source", B="low_tail"))
+    s.mos(2100, 150, "pfet_01v8_lvt", "MLSB", p["switch_w"], p["switch_l"], dict(D="low_edge_source", G="below", S="low_tail", B="low_tail"),
+          "edge side while inside. lvt switches, because\\nlow_tail sits only 0.6 V above vss at ff")
+    r = p["release_ratio_low"]
+    s.mos(2500, 0, "pfet_01v8_lvt", "MLV", r * p["pair_w"], p["pair_l"], dict(D="vss", G="vref", S="low_vref_source", B="low_tail"),
+          f"hysteresis: once tripped the pair compares ota_out with vref\nthrough {r} times MLA, so it lets go only with ota_out\n"
+          f"back within 60 mV to 80 mV of vref. A restore then\nfollows a step that the pseudo-resistors bring back\n"
+          "inside the window but leave far from vref")
+    s.mos(2500, 150, "pfet_01v8_lvt", "MLSV", p["switch_w"], p["switch_l"], dict(D="low_vref_source", G="below_b", S="low_tail", B="low_tail"),
+          "both switches from the gates, so the change of side is regenerative")
+    s.mos(1700, 300, "nfet_01v8", "MLD", p["mirror_w"], p["mirror_l"], dict(D="low_mirror", G="low_mirror", S="vss", B="vss"))
+    s.mos(2100, 300, "nfet_01v8", "MLO", 2 * p["mirror_w"], p["mirror_l"],
+          dict(D="inside_low", G="low_mirror", S="vss", B="vss"),
+          "twice MLD against a load equal to the tail,\nso it trips with the pair balanced")
+    drain, source = chain("inside_low", "low_load", n, "vdd")
+    s.mos(2100, -300, "pfet_01v8", f"MLL[{n-1}:0]", w, l, dict(D=drain, G="ibias", S=source, B="vdd"),
+          "load, a copy of the tail")
+    s.cap(2900, 600, "CLO", p["hold_cap_w"], p["hold_cap_l"], "inside_low", "vss",
+          "about 50 fF: the switches' kick through the pair\\nmust not carry inside_low back across the gate\\n"
+          "threshold while the pair changes side")
+    s.mos(2500, -300, "pfet_01v8", "MLE", p["gate_wp"], p["gate_l"], dict(D="inside_low", G="en", S="vdd", B="vdd"),
+          "holds inside_low high while en is low")
+
+    # high comparator, nmos pair
+    s.mos(2900, 300, "nfet_01v8_lvt", "MHT", p["low_replica_w"], p["low_replica_l"],
+          dict(D="high_tail", G="edge_low", S="vss", B="vss"), "high comparator tail, copy of MLR")
+    s.mos(2900, 0, "nfet_01v8", "MHA", p["pair_w"], p["pair_l"], dict(D="high_mirror", G="in", S="high_tail", B="vss"),
+          "pair on ota_out and the high edge, edge side to vdd")
+    s.mos(3300, 0, "nfet_01v8", "MHB", p["pair_w"], p["pair_l"], dict(D="vdd", G="edge_high", S="high_edge_source", B="vss"))
+    s.mos(3300, 150, "nfet_01v8_lvt", "MHSB", p["switch_w"] / 2, p["switch_l"], dict(D="high_edge_source", G="inside_high", S="high_tail", B="vss"),
+          "edge side while inside")
+    s.mos(3700, 0, "nfet_01v8", "MHV", p["release_ratio_high"] * p["pair_w"], p["pair_l"], dict(D="vdd", G="vref", S="high_vref_source", B="vss"),
+          "hysteresis as MLV, lets go about 0.1 V above vref")
+    s.mos(3700, 150, "nfet_01v8_lvt", "MHSV", p["switch_w"] / 2, p["switch_l"], dict(D="high_vref_source", G="above", S="high_tail", B="vss"))
+    s.mos(2900, -300, "pfet_01v8_lvt", "MHD", p["high_mirror_w"], p["high_mirror_l"],
+          dict(D="high_mirror", G="high_mirror", S="vdd", B="vdd"),
+          "lvt, so the pair keeps 0.3 V of drain to source\nwith the high edge at 1.46 V at ss")
+    s.mos(3300, -300, "pfet_01v8_lvt", "MHO", 2 * p["high_mirror_w"], p["high_mirror_l"],
+          dict(D="outside_high", G="high_mirror", S="vdd", B="vdd"), "twice MHD, as MLO")
+    s.mos(3300, 300, "nfet_01v8_lvt", "MHL", p["low_replica_w"], p["low_replica_l"],
+          dict(D="outside_high", G="edge_low", S="vss", B="vss"), "load, a copy of the tail")
+    s.cap(4100, 600, "CHO", p["hold_cap_w"], p["hold_cap_l"], "outside_high", "vss", "as CLO")
+    s.mos(3700, 450, "nfet_01v8", "MHE", p["gate_wn"], p["gate_l"], dict(D="outside_high", G="en_b", S="vss", B="vss"),
+          "holds outside_high low while en is low")
+
+    # outside the window
+    gate_pair(s, 4100, -300, p, "MWI", ["outside_high"], "inside_high", "inv")
+    gate_pair(s, 4100, 300, p, "MWB", ["inside_low"], "below", "inv")
+    gate_pair(s, 4100, 900, p, "MWC", ["below"], "below_b", "inv")
+    gate_pair(s, 4100, 1500, p, "MWA", ["inside_high"], "above", "inv")
+    gate_pair(s, 4500, -300, p, "MWO", ["inside_low", "inside_high"], "outside", "nand",
+              "outside: either comparator has tripped")
+
+    # dwell timer
+    s.mos(5300, -300, "pfet_01v8", "MDP", p["dwell_ref_w"], p["dwell_ref_l"], dict(D="dwell_bias", G="ibias", S="vdd", B="vdd"),
+          "dwell reference, about 4 nA")
+    s.mos(5300, 0, "nfet_01v8", "MDB", p["dwell_diode_w"], p["dwell_diode_l"],
+          dict(D="dwell_bias", G="dwell_bias", S="vss", B="vss"))
+    ns = p["dwell_sink_series"]
+    drain, source = chain("dwell", "dwell", ns, "vss")
+    s.mos(5700, 0, "nfet_01v8", f"MDS[{ns-1}:0]", p["dwell_sink_w"], p["dwell_sink_l"],
+          dict(D=drain, G="dwell_bias", S=source, B="vss"),
+          f"dwell sink, {ns} in series, 1/330 of MDB, about 12 pA.\\n"
+          "against about 0.1 pA of junction and off current on dwell at ff 70 C")
+    nd = p["dwell_units"]
+    s.cap(6100, 0, f"CDW[{nd-1}:0]", p["dwell_cap_w"], p["dwell_cap_l"], "dwell", "vss",
+          f"{nd} units, about 4 pF: about 150 ms from vdd to the trip,\\nlonger than the widest qrs")
+    s.mos(5700, -300, "pfet_01v8", "MDR", p["dwell_reset_w"], p["dwell_reset_l"], dict(D="dwell", G="outside", S="vdd", B="vdd"),
+          "holds dwell at vdd while ota_out is inside,\\nso the dwell starts again on every return.\\n"
+          "long, for a low off current at ff 70 C")
+    s.mos(6500, -300, "pfet_01v8", "MTP", p["trip_w"], p["trip_l"], dict(D="armed", G="dwell", S="vdd", B="vdd"),
+          "trip, about 0.5 V below vdd")
+    s.mos(6500, 0, "nfet_01v8", "MAL", p["armed_load_w"], p["armed_load_l"], dict(D="armed", G="dwell_bias", S="vss", B="vss"),
+          "load, about 0.6 nA, drawn only while MTP conducts")
+    s.mos(6900, 0, "nfet_01v8", "MFB", p["gate_wn"], p["gate_l"], dict(D="dwell", G="armed", S="dwell_feedback", B="vss"),
+          "positive feedback: armed empties dwell,\\nso armed snaps and no gate sits at mid supply")
+    s.mos(6900, 300, "nfet_01v8", "MFS", p["gate_wn"], p["gate_l"], dict(D="dwell_feedback", G="outside", S="vss", B="vss"))
+    s.mos(6500, 300, "nfet_01v8", "MAE", p["gate_wn"], p["gate_l"], dict(D="armed", G="en_b", S="vss", B="vss"),
+          "holds armed low while en is low")
+
+    # restore gate and overload flag
+    gate_pair(s, 7300, -300, p, "MRG", ["armed", "fast"], "restore_b", "nand", "restore only with fast high")
+    gate_pair(s, 8100, -300, p, "MRI", ["restore_b"], "restore", "inv")
+    gate_pair(s, 8500, -300, p, "MOG", ["outside", "rst"], "ovl_b", "nor",
+              "ovl: outside the window or rst high, so every sample\\nthat an overload or a restore spoils is marked")
+    gate_pair(s, 9300, -300, p, "MOI", ["ovl_b"], "ovl", "inv")
+    s.write(f"{out}/detector.sch")
 
 
 ota()
 bias()
+detector()

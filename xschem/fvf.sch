@@ -5,14 +5,17 @@ V {}
 S {}
 E {}
 T {m1: lvt follower, body on out in an isolated p-well.
-w/l = 2 near the peak of gm/gds (about 175 at 0.25 uA),
-l 4 um for gain, weak inversion keeps vgs near 0.4 V} 330 -600 0 0 0.2 0.2 {}
+w/l = 8, deep in weak inversion at 0.25 uA, so vgs1 stays low
+and ota_out can fall to vref - 0.4 V at ss before out reaches vss.
+l 4 um for gain} 330 -600 0 0 0.2 0.2 {}
 T {no p-well diode on out: the kit's pw2dn model has rs of 9e-10 ohm,
 and with its anode off ground the roundoff current (0.2 uA and up)
 gives a false operating point} 330 -470 0 0 0.2 0.2 {}
 T {m2: thick oxide for the 0.8 V of vgs at ff 70 C.
-0.42 um / 2 um: gm near 2.7 uS and vdsat near 0.14 V,
-below the 0.24 V left at out at ss with in at 0.68 V} 330 -310 0 0 0.2 0.2 {}
+0.42 um / 6 um: x sits at 0.99 V at ff, so the output goes flat
+only above vref + 0.46 V there (gain 0.98 up to vref + 0.36 V).
+x stays below 1.14 V at ss,
+0.3 V under the source's limit} 330 -310 0 0 0.2 0.2 {}
 T {metal link, the stability bench opens it
 to break the loop at the m2 gate} 330 -200 0 0 0.2 0.2 {}
 T {cc: 17 units of 10 um x 10 um (3.5 pF, 3.1 pF
@@ -26,7 +29,7 @@ C {devices/opin.sym} 180 -720 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 180 -690 0 0 {name=p5 lab=ifvf}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -560 0 0 {name=M1
 L=4
-W=8
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,7 +46,7 @@ C {devices/lab_pin.sym} 260 -590 0 1 {name=p7 lab=ifvf}
 C {devices/lab_pin.sym} 260 -530 0 1 {name=p8 lab=out}
 C {devices/lab_pin.sym} 260 -560 0 1 {name=p9 lab=out}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -280 0 0 {name=M2
-L=2
+L=6
 W=0.42
 nf=1
 mult=1
