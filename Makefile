@@ -6,7 +6,7 @@ CELLS := bias ota coupling fvf detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist schematics layout plots model-tt record datasheet sim trim recovery-long test pytest signoff clean
+.PHONY: all netlist schematics layout plots model-tt record datasheet sim trim recovery-long range-sweep test pytest signoff clean
 
 all: netlist
 
@@ -51,14 +51,16 @@ plots: build/layout/ota.gds model-tt
 datasheet: plots
 	$(PYTHON) -m bioamp.datasheet --run $(RUN) --ota $(OTA_RUN) --out doc/datasheet.md
 
-sim: netlist
+# every macro bench simulates the drawn ota, so each needs the layout as well as the netlists
+sim: netlist layout
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 
-trim: netlist
+trim: netlist layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
-recovery-long: netlist
-	signoff sim $(CONFIG) recovery --corner $(CORNER) --at bound=120
+# the pseudo-resistors alone, fast restore off
+recovery-long: netlist layout
+	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 0 --at fast_on=0 --at bound=120
 
 pytest:
 	$(PYTHON) -m pytest -q tests

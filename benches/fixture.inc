@@ -16,7 +16,9 @@ xhold2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * 100 nA reference sink, en, fast and the trim code through 1 kohm, and the
 * microcontroller's input on ovl. en sits at enable, moves to enable_mid at
-* en_first and to enable_last at en_second.
+* en_first and to enable_last at en_second. fast is low through the operating
+* point and rises to fast_on at 1 ms, because a dc solution can place the
+* detector's latches in a restore that no supply ramp would reach.
 .subckt pins ibias en trim3 trim2 trim1 trim0 fast ovl code=7 enable=1 sink=1 fast_on=1
 + enable_mid=enable enable_last=enable en_first=1 en_second=2
 ibias ibias 0 dc {sink*100n}
@@ -32,7 +34,7 @@ vtrim1 trim1_drive 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 dc {vdd*(code-2*floor(code/2))}
 rtrim0 trim0_drive trim0 1k
-vfast fast_drive 0 dc {vdd*fast_on}
+vfast fast_drive 0 pwl(0 0 1m 0 1.00001m {vdd*fast_on})
 rfast fast_drive fast 1k
 covl ovl 0 5p
 .ends

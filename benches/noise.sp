@@ -14,7 +14,9 @@ xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0 noisy=0
 .control
 * integrals kept as squares, so a device with negative noise power shows its sign
 set sqrnoise
-noise v(out) vsp dec 50 1 500 1
+* a decade sweep ends at its last point below the stop frequency, which most densities
+* put several hertz short of 500 Hz. 485 points a decade end at 499.999 Hz.
+noise v(out) vsp dec 485 1 500 1
 setplot noise2
 let vin_uvrms = sqrt(inoise_total)*1e6
 let vout_uvrms = sqrt(onoise_total)*1e6

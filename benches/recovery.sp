@@ -12,15 +12,19 @@ subhertzbioamp recovery: electrode step, each electrode and polarity, until ota_
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vref vref 0 0.8
-vsp sp vref pwl(0 0 1m 0 1.001m {step_p})
-vsn sn vref pwl(0 0 1m 0 1.001m {step_n})
+vsp sp vref pwl(0 0 3m 0 3.001m {step_p})
+vsn sn vref pwl(0 0 3m 0 3.001m {step_n})
 
+* en rises at 1 ms, so the reset centres the channel whatever state the operating point
+* left, since the teraohm inputs let it fail over to a transient one. The step follows at 3 ms.
 xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0 fast_on={fast_on}
++ enable=0 enable_mid=1 en_first=1m
 
-.save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(xfixture.ovl) v(vdd)
+.save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(vdd)
 
 .control
 let worst = 0
+let shortest = 1e6
 let window = 0.15
 foreach case 1 2 3 4
   let size = step
@@ -37,26 +41,32 @@ foreach case 1 2 3 4
   reset
 
   * the sampling and reset switches are held, so their sources are free to set the time grid.
-  * With fast restore a free grid with steps of up to 1 ms serves. The pseudo-resistors alone
-  * need 2 us to 2 ms, 20 us to 10 ms, 1 ms to 1.21 s, then steps of up to 20 ms, because a
+  * With fast restore: 2 us through the wake's release and the step, then steps of up to
+  * 200 us, which ngspice shortens through the restore. At the default reltol one case in
+  * several lost the comparator's hold in a single step as the dwell tripped, so it is 1e-4.
+  * The pseudo-resistors alone need
+  * 2 us to 5 ms, 20 us to 13 ms, 1 ms to 1.21 s and steps of up to 20 ms after, because a
   * coarser grid misses the charge that they move in the first 200 us and lands on another
   * end point. Gear is used because the tail is taken in steps far longer than the loop's
   * time constants.
   let supply = @vdd[dc]
   option method=gear
   if fast_on = 1
-    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 0 10n 10n 1 2 ]
-    alter @v.xfixture.vsample_b[pulse] = [ 0 0 0 10n 10n 1 2 ]
+    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 250 ]
+    alter @v.xfixture.vsample_b[pulse] = [ 0 0 3m 10n 10n 1u 2u 250 ]
     alter @v.xfixture.vreset[pulse] = [ 0 0 0 10n 10n 1 2 ]
-    tran 100u $&bound 0 1m
+    option reltol=1e-4
+    tran 100u $&bound 0 200u
   else
-    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 500 ]
-    alter @v.xfixture.vsample_b[pulse] = [ 0 0 2m 10n 10n 10u 20u 400 ]
-    alter @v.xfixture.vreset[pulse] = [ 0 0 10m 10n 10n 500u 1m 1200 ]
+    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 2000 ]
+    alter @v.xfixture.vsample_b[pulse] = [ 0 0 5m 10n 10n 10u 20u 400 ]
+    alter @v.xfixture.vreset[pulse] = [ 0 0 13m 10n 10n 500u 1m 1200 ]
     tran 100u $&bound 0 20m
   end
   let magnitude = abs(v(xfixture.xdut.ota_out) - v(vref))
-  if vecmax(magnitude) < window
+  let peak = -1
+  meas tran peak max magnitude from=3m
+  if peak < window
     echo "recovery: case $case never left the 0.15 V window"
     quit 1
   end
@@ -67,27 +77,35 @@ foreach case 1 2 3 4
   else
     let t_out = -1
     meas tran t_out when magnitude=$&window cross=last
-    if t_out < 1m
+    if t_out < 3m
       echo "recovery: case $case return time not found"
       quit 1
     end
-    let t_case = (t_out - 1m)*1e3
+    let t_case = (t_out - 3m)*1e3
   end
   echo "t_recover_case$case = $&t_case"
+  if t_case > worst
+    let worst = t_case
+  end
 
   * the dwell, from the step until rst rises, where a restore ran
   let half_supply = 0.5*v(vdd)[0]
-  if vecmax(v(xfixture.xdut.rst)) > half_supply
+  let rst_peak = 0
+  meas tran rst_peak max v(xfixture.xdut.rst) from=3m
+  if rst_peak > half_supply
     let t_restore = -1
-    meas tran t_restore when v(xfixture.xdut.rst)=$&half_supply rise=1
-    let dwell_ms = (t_restore - 1m)*1e3
+    meas tran t_restore when v(xfixture.xdut.rst)=$&half_supply rise=1 from=3m
+    let dwell_ms = (t_restore - 3m)*1e3
     echo "dwell_case{$case}_ms = $&dwell_ms"
-  end
-  if t_case > worst
-    let worst = t_case
+    if dwell_ms < shortest
+      let shortest = dwell_ms
+    end
   end
   destroy all
 end
 echo "t_recover_ms = $&worst"
+if shortest < 1e6
+  echo "dwell_ms = $&shortest"
+end
 .endc
 .end

@@ -143,11 +143,25 @@ def measure(columns, settings):
     }
 
 
+def signoff_amplitude_mv(parser):
+    text = os.environ.get("SIGNOFF_AMPLITUDE")
+    if text is None:
+        return 1.0
+    try:
+        peak_to_peak = float(text)
+    except ValueError:
+        peak_to_peak = math.nan
+    if not (math.isfinite(peak_to_peak) and peak_to_peak > 0):
+        parser.error(f"SIGNOFF_AMPLITUDE is {text!r}, not a positive number of mVpp")
+    return peak_to_peak / 2
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m bioamp.tone",
                                      description="gain, THD and output centre of the sampled 40 Hz tone")
     parser.add_argument("--data", type=Path, help="wrdata table (default: $SIGNOFF_DIR/tran.txt)")
-    parser.add_argument("--amplitude-mv", type=float, default=1.0, help="differential input amplitude")
+    parser.add_argument("--amplitude-mv", type=float,
+                        help="differential input amplitude (default: half of $SIGNOFF_AMPLITUDE in mVpp, or 1)")
     parser.add_argument("--frequency-hz", type=float, default=40.0)
     parser.add_argument("--start-ms", type=float, default=25.0)
     parser.add_argument("--stop-ms", type=float, default=125.0)
@@ -162,6 +176,8 @@ def parse_arguments(argv):
         if not folder:
             parser.error("give --data or set SIGNOFF_DIR")
         settings.data = Path(folder) / "tran.txt"
+    if settings.amplitude_mv is None:
+        settings.amplitude_mv = signoff_amplitude_mv(parser)
     if not (settings.amplitude_mv > 0 and settings.frequency_hz > 0 and settings.sample_rate_hz > 0):
         parser.error("amplitude, frequency and sample rate must be positive")
     if not (settings.stop_ms > settings.start_ms and settings.reset_us > settings.sample_end_us):

@@ -47,8 +47,8 @@ def figures(path, *options):
     return tone.measure(tone.read_table(path), settings)
 
 
-def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_script(folder, **variables):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **variables)
     return subprocess.run([sys.executable, "-m", "bioamp.tone"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
@@ -122,11 +122,29 @@ def test_script_prints_figures(tmp_path):
     assert float(printed["thd_pct"]) == pytest.approx(1.0, abs=2e-3)
 
 
-def assert_fails(folder):
-    done = run_script(folder)
+def test_amplitude_from_signoff(tmp_path):
+    # 6 mVpp at the electrodes is a 3 mV amplitude
+    write_tran(tmp_path / "tran.txt", {1: (0.3, 0.0), 3: (3e-3, 0.4)})
+    done = run_script(tmp_path, SIGNOFF_AMPLITUDE="6")
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(40.0, abs=1e-3)
+    assert float(printed["thd_pct"]) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_amplitude_option_overrides_signoff(tmp_path, monkeypatch):
+    path = write_tran(tmp_path / "tran.txt", {1: (0.3, 0.0)})
+    monkeypatch.setenv("SIGNOFF_AMPLITUDE", "6")
+    assert figures(path)["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures(path, "--amplitude-mv", "1.5")["gain_db"] == pytest.approx(20 * math.log10(200), abs=1e-3)
+
+
+def assert_fails(folder, **variables):
+    done = run_script(folder, **variables)
     assert done.returncode != 0
     assert "=" not in done.stdout
     assert done.stderr.strip()
+    return done
 
 
 def test_missing_file(tmp_path):
@@ -163,6 +181,12 @@ def test_value_not_finite(tmp_path, value):
     lines[1500] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     assert_fails(tmp_path)
+
+
+@pytest.mark.parametrize("value", ["6mVpp", "", "0", "-6", "nan", "inf"])
+def test_amplitude_from_signoff_not_a_positive_number(tmp_path, value):
+    write_tran(tmp_path / "tran.txt", {1: (0.3, 0.0)})
+    assert "SIGNOFF_AMPLITUDE" in assert_fails(tmp_path, SIGNOFF_AMPLITUDE=value).stderr
 
 
 def test_run_ends_before_the_window(tmp_path):
