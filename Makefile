@@ -58,6 +58,10 @@ sim: netlist layout
 trim: netlist layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
+# THD against tone amplitude at one corner, kept apart from the sign-off run's folder
+range-sweep: netlist layout
+	signoff sim $(CONFIG) range --corner $(CORNER) --at amplitude=6,6.5,7,7.5,8 -j 3 --out build/range/$(CORNER)
+
 # the pseudo-resistors alone, fast restore off
 recovery-long: netlist layout
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 0 --at fast_on=0 --at bound=120

@@ -53,7 +53,7 @@ foreach case 1 2 3
   alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 0 10n 10n 1 2 ]
   alter @v.xfixture.vsample_b[pulse] = [ 0 0 0 10n 10n 1 2 ]
   alter @v.xfixture.vreset[pulse] = [ 0 0 1m 10n 10n 1u 2u 500 ]
-    * the detector's latches hold through a trip only at a reltol of 1e-4
+  * the detector's latches hold through a trip only at a reltol of 1e-4
   option reltol=1e-4
   tran 10u $&t_stop 0 200u
   let last = length(time) - 1

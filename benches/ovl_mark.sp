@@ -6,22 +6,25 @@ subhertzbioamp ovl_mark: ovl marks every sample that an overload or a restore sp
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vref vref 0 0.8
-vsp sp vref pwl(0 0 3m 0 3.001m {step})
-vsn sn vref dc 0
 
-* en rises at 1 ms, the step rails ota_out at 3 ms, and fast restore brings it back after its dwell
-xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0 enable=0 enable_mid=1 en_first=1m
+* a step rails ota_out at 3 ms and a second one at 63 ms keeps it away from vref, so fast
+* restore runs at tt and ss. At ff the pseudo-resistors bring ota_out back before the dwell
+* ends, so en is pulsed low for 100 us at 250 ms as well, and every corner sees rst high.
+vsp sp vref pwl(0 0 3m 0 3.001m {step} 63m {step} 63.001m {2*step})
+vsn sn vref dc 0
+xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
++ enable=1 enable_mid=0 en_first=250m en_second=250.1m
 
 .save v(xfixture.xdut.ota_out) v(xfixture.xdut.rst) v(xfixture.ovl) v(vdd)
 + v(xfixture.xdut.xdetector.edge_low) v(xfixture.xdut.xdetector.edge_high)
 
 .control
-* the sampling switch is held closed, so its sources are free to set the time grid: 2 us
-* through the wake's release, then free
+* the sampling switch is held closed, so its sources are free to set the time grid:
+* 2 us after each step and through the en pulse, then free
 let supply = @vdd[dc]
-alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 0 10n 10n 1 2 ]
-alter @v.xfixture.vsample_b[pulse] = [ 0 0 0 10n 10n 1 2 ]
-alter @v.xfixture.vreset[pulse] = [ 0 0 1m 10n 10n 1u 2u 500 ]
+alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 3m 10n 10n 1u 2u 100 ]
+alter @v.xfixture.vsample_b[pulse] = [ 0 0 63m 10n 10n 1u 2u 100 ]
+alter @v.xfixture.vreset[pulse] = [ 0 0 250m 10n 10n 1u 2u 300 ]
 * the detector's latches hold through a trip only at a reltol of 1e-4
 option reltol=1e-4
 tran 10u 0.3 0 500u
@@ -31,31 +34,46 @@ if time[last] < 0.3 - 1u
   quit 1
 end
 
-* the release of the restore, which the run must contain with 2 ms to spare
+* response of ovl to the first step, and the fast restore where one ran
 let half_supply = 0.5*v(vdd)[last]
-let t_restore = -1
-let t_release = -1
-meas tran t_restore when v(xfixture.xdut.rst)=$&half_supply rise=1 from=2m
-meas tran t_release when v(xfixture.xdut.rst)=$&half_supply fall=1 from=2m
-if t_restore < 3m | t_release < t_restore | t_release > 0.298
-  echo "ovl_mark: no restore and release within the run"
+let t_ovl = -1
+meas tran t_ovl when v(xfixture.ovl)=$&half_supply rise=1 from=3m
+if t_ovl < 3m
+  echo "ovl_mark: ovl did not rise after the step"
   quit 1
 end
-
-let restore_ms = (t_restore - 3m)*1e3
-let rst_high_us = (t_release - t_restore)*1e6
-echo "restore_ms = $&restore_ms"
-echo "rst_high_us = $&rst_high_us"
+let ovl_delay_us = (t_ovl - 3m)*1e6
+echo "ovl_delay_us = $&ovl_delay_us"
+let rst_before_pulse = 0
+meas tran rst_before_pulse max v(xfixture.xdut.rst) from=3m to=249m
+if rst_before_pulse > half_supply
+  let t_restore = -1
+  meas tran t_restore when v(xfixture.xdut.rst)=$&half_supply rise=1 from=3m
+  let restore_ms = (t_restore - 3m)*1e3
+  echo "restore_ms = $&restore_ms"
+else
+  echo "ovl_mark: no fast restore before the en pulse"
+end
 set half = "$&half_supply"
 
-* a sample at every 10 us from 2 ms, which covers 50 phases of the 2 kS/s clock
+* a sample every 10 us from 2 ms covers 50 phases of the 2 kS/s clock. The 20 us after each
+* step are left out, because the comparators take up to 11 us to answer a step (row
+* ovl_response holds that time).
 linearize v(xfixture.xdut.ota_out) v(xfixture.xdut.rst) v(xfixture.ovl) v(xfixture.xdut.xdetector.edge_low) v(xfixture.xdut.xdetector.edge_high)
 let outside = (v(xfixture.xdut.ota_out) lt v(xfixture.xdut.xdetector.edge_low)) | (v(xfixture.xdut.ota_out) gt v(xfixture.xdut.xdetector.edge_high))
-let spoiled = (outside | (v(xfixture.xdut.rst) gt $half)) & (time ge 2m)
+let answering = ((time ge 3m) & (time lt 3.02m)) | ((time ge 63m) & (time lt 63.02m))
+let spoiled = (outside | (v(xfixture.xdut.rst) gt $half)) & (time ge 2m) & (answering lt 0.5)
+let rst_high = (v(xfixture.xdut.rst) gt $half) & (time ge 2m)
 let unmarked = spoiled & (v(xfixture.ovl) lt $half)
 let spoiled_samples = mean(spoiled)*length(spoiled)
+let rst_samples = mean(rst_high)*length(rst_high)
 let unmarked_samples = mean(unmarked)*length(unmarked)
+if rst_samples < 10
+  echo "ovl_mark: rst was high for fewer than ten samples"
+  quit 1
+end
 echo "spoiled_samples = $&spoiled_samples"
+echo "rst_samples = $&rst_samples"
 echo "unmarked_samples = $&unmarked_samples"
 .endc
 .end

@@ -17,13 +17,13 @@ CORNERS_SHOWN = ("tt", "ss", "ff")
 
 VREF_V = 0.8
 WINDOW_V = 0.12
+RECOVERY_WINDOW_V = 0.15
+GAIN = 100
 EN_HOLD_MS = 1
 RESTORE_PULSE_US = 100
 
 # longer about texts are cut back to their leading clauses
 DESCRIPTION_CHARS = 80
-
-COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
@@ -54,9 +54,16 @@ PINS = (
     ("en", "digital", "in", "vss or vdd",
      "High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. "
      "The reset is held for about {reset_us} us after en rises (see Power-up and restore on en)."),
+    ("fast", "digital", "in", "vss or vdd",
+     "High enables fast restore after an overload. Low leaves the recovery to the "
+     "pseudo-resistors (see Fast restore)."),
     ("trim3 to trim0", "digital", "in", "vss or vdd",
      "Tail trim code. Code 7 gives 1.0 uA of tail."),
     ("out", "analog", "out", "see Output", "Follower output to the ADC sampling switch."),
+    ("ovl", "digital", "out", "vss or vdd",
+     "High from the moment ota_out leaves the overload window until it is back near vref, and "
+     "while rst is high, so the system can mark every sample that an overload or a restore "
+     "spoils (see Fast restore)."),
 )
 
 
@@ -175,12 +182,16 @@ def read_report(run):
         raise DatasheetError(f"{path} is not valid JSON: {error}") from None
 
 
-def printed(log, name):
+def read_log(log):
     try:
-        text = Path(log).read_text(errors="replace")
+        return Path(log).read_text(errors="replace")
     except OSError as error:
         raise DatasheetError(f"can't read {log}: {error.strerror}") from None
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+
+
+def printed(log, name, pattern=None):
+    text = read_log(log)
+    found = re.findall(rf"^{pattern or re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
     if not found:
         raise DatasheetError(f"{log} prints no {name}")
     try:
@@ -189,25 +200,46 @@ def printed(log, name):
         raise DatasheetError(f"{log} prints a {name} that is not a number: {found}") from None
 
 
-def bench_logs(run, bench):
-    logs = sorted((Path(run) / "spec" / bench).glob("*/run.log"))
-    if not logs:
-        raise DatasheetError(f"{Path(run) / 'spec' / bench} holds no run.log")
+def corner_log(run, bench, corner):
+    return Path(run) / "spec" / bench / corner / "run.log"
+
+
+def row_logs(run, row, corners):
+    # signoff names a run's folder after its line in values.csv, "tt step=0.3 sample 1" in tt_step_0.3_sample_1
+    bench = row["spec"]["figure"].split(".")[0]
+    logs = {}
+    for corner in corners:
+        wheres = row["wheres"].get(corner)
+        if not wheres:
+            raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the datasheet reports")
+        logs[corner] = [Path(run) / "spec" / bench / re.sub(r"[ =]", "_", where.split(",")[0].strip())
+                        / "run.log" for where in wheres]
     return logs
 
 
-def release_times(run):
+def corner_figures(run, row, corners, name):
+    return {corner: [value for log in logs for value in printed(log, name)]
+            for corner, logs in row_logs(run, row, corners).items()}
+
+
+def check_reset(log, case):
+    dead = re.search(rf"\bcase {case} rst never (rose|fell)", read_log(log))
+    if dead:
+        raise DatasheetError(f"{log} says that rst never {dead.group(1)} in case {case}, so it gives "
+                             f"no release time")
+
+
+def release_times(run, rows, cases=(1, 2)):
     times = {}
-    for bench in ("wake", "restore"):
-        for log in bench_logs(run, bench):
-            corner = log.parent.name.split("_sample_")[0]
-            for case in (1, 2):
-                times.setdefault(corner, []).extend(printed(log, f"release_case{case}_us"))
+    for name in ("wake", "restore"):
+        row = row_named(rows, name)
+        for corner, logs in row_logs(run, row, [corner for corner in row["corners"]
+                                                if corner in row["wheres"]]).items():
+            for log in logs:
+                for case in cases:
+                    check_reset(log, case)
+                    times.setdefault(corner, []).extend(printed(log, f"release_case{case}_us"))
     return times
-
-
-def corner_log(run, bench, corner):
-    return Path(run) / "spec" / bench / corner / "run.log"
 
 
 def checkout():
@@ -260,9 +292,15 @@ def parse_where(where, corners, path, line):
     corner = re.match(r"[^\s,]+", where)
     if not corner or corner.group() not in corners:
         raise DatasheetError(f"{path} line {line} has an unknown corner in {where!r}")
+    point = tuple(re.findall(r"\b(\w+)=([^\s,]+)", where))
     sample = re.search(r"\bsample (\d+)\b", where)
     sigma = re.search(r"\bsigma of (\d+) samples\b", where)
-    return corner.group(), int(sample.group(1)) if sample else None, int(sigma.group(1)) if sigma else None
+    return (corner.group(), point, int(sample.group(1)) if sample else None,
+            int(sigma.group(1)) if sigma else None)
+
+
+def point_text(point):
+    return " ".join(f"{key}={value}" for key, value in point)
 
 
 def worst_sample(spec, values):
@@ -286,9 +324,10 @@ def collect(config, values, pending_keys, prefix):
         if entry["unit"] != spec["unit"]:
             raise DatasheetError(f"{entry['path']} line {entry['line']} gives {entry['row']} in "
                                  f"{entry['unit']!r}, not {spec['unit']!r}")
-        corner, sample, sigma = parse_where(entry["where"], config["corner_names"],
-                                            entry["path"], entry["line"])
-        lines.setdefault(entry["row"], {}).setdefault(corner, []).append((sample, sigma, entry))
+        corner, point, sample, sigma = parse_where(entry["where"], config["corner_names"],
+                                                   entry["path"], entry["line"])
+        lines.setdefault(entry["row"], {}).setdefault(corner, {}).setdefault(point, []).append(
+            (sample, sigma, entry))
 
     rows = []
     for spec in config["specs"]:
@@ -304,29 +343,41 @@ def collect(config, values, pending_keys, prefix):
             raise DatasheetError(f"row {name} has no figure at {', '.join(absent)} and is not "
                                  f"listed in the pending list")
 
-        by_corner, counts = {}, set()
-        for corner, entries in found.items():
-            if spec.get("statistic") == "sigma":
-                if len(entries) != 1 or entries[0][1] is None:
-                    raise DatasheetError(f"row {name} needs one sigma line at {corner}, "
-                                         f"and values.csv has {len(entries)}")
-                counts.add(entries[0][1])
-                by_corner[corner] = entries[0][2]["value"]
-            elif spec.get("samples"):
-                if any(sample is None for sample, _, _ in entries):
-                    raise DatasheetError(f"row {name} has samples, and a line at {corner} names none")
-                counts.add(len(entries))
-                by_corner[corner] = worst_sample(spec, [entry["value"] for _, _, entry in entries])
-            else:
-                if len(entries) != 1:
-                    raise DatasheetError(f"row {name} has {len(entries)} figures at {corner}, not one")
-                by_corner[corner] = entries[0][2]["value"]
+        by_corner, by_point, wheres, counts = {}, {}, {}, set()
+        for corner, points in found.items():
+            for point, entries in points.items():
+                place = " ".join([corner, point_text(point)]).strip()
+                if spec.get("statistic") == "sigma":
+                    if len(entries) != 1 or entries[0][1] is None:
+                        raise DatasheetError(f"row {name} needs one sigma line at {place}, "
+                                             f"and values.csv has {len(entries)}")
+                    counts.add(entries[0][1])
+                    figure = entries[0][2]["value"]
+                elif spec.get("samples"):
+                    if any(sample is None for sample, _, _ in entries):
+                        raise DatasheetError(f"row {name} has samples, and a line at {place} names none")
+                    counts.add(len(entries))
+                    figure = worst_sample(spec, [entry["value"] for _, _, entry in entries])
+                else:
+                    if len(entries) != 1:
+                        raise DatasheetError(f"row {name} has {len(entries)} figures at {place}, not one")
+                    figure = entries[0][2]["value"]
+                by_point.setdefault(corner, {})[point] = figure
+                wheres.setdefault(corner, []).extend(entry["where"] for _, _, entry in entries)
+
+            # a row swept with no limit has no single figure, and its table cell lists every point
+            if len(points) == 1:
+                by_corner[corner] = figure
+            elif spec.get("min") is not None or spec.get("max") is not None:
+                by_corner[corner] = worst_sample(spec, list(by_point[corner].values()))
 
         rows.append({
             "spec": spec,
             "name": name,
             "corners": corners,
             "figures": by_corner,
+            "points": by_point,
+            "wheres": wheres,
             "samples": max(counts) if counts else spec.get("samples"),
             "pending": is_pending,
         })
@@ -400,6 +451,13 @@ def describe(row):
         text += ", " + clause
     if re.match(r"[a-z]+\b", text) and "_" not in text.split()[0]:
         text = text[0].upper() + text[1:]
+    points = swept_points(row)
+    if len(points) > 1:
+        keys = {key for point in points for key, _ in point}
+        if len(keys) == 1:
+            text += f" ({keys.pop()} {' / '.join(point[0][1] for point in points)})"
+        else:
+            text += f" ({' / '.join(point_text(point) for point in points)})"
     if row["spec"].get("statistic") == "sigma":
         text += f" (sigma of {row['samples']} samples)"
     elif row["spec"].get("samples"):
@@ -417,6 +475,13 @@ def table(header, lines):
     return "\n".join(out)
 
 
+def swept_points(row):
+    points = []
+    for figures in row["points"].values():
+        points += [point for point in figures if point not in points]
+    return points
+
+
 def figure_cells(row, corners):
     cells = []
     for corner in corners:
@@ -424,6 +489,10 @@ def figure_cells(row, corners):
             cells.append("")
         elif corner in row["figures"]:
             cells.append(number(row["figures"][corner]))
+        elif corner in row["points"]:
+            figures = row["points"][corner]
+            cells.append(" / ".join(number(figures[point]) if point in figures else "not measured"
+                                    for point in swept_points(row)))
         else:
             cells.append("not measured")
     return cells
@@ -464,20 +533,238 @@ def block_diagram(readme):
     return found.group(1).rstrip("\n")
 
 
-def recovery_attempts(spec):
-    best = None
-    for record in spec.get("out_of_reach", []):
-        try:
-            text = Path(record).read_text()
-        except OSError as error:
-            raise DatasheetError(f"can't read {record}: {error.strerror}") from None
-        title = text.splitlines()[0].strip()
-        for corner, worst in re.findall(r"^- (\w+):.*\bworst ([\d.]+) ms", text, flags=re.MULTILINE):
-            if corner == "ss" and (best is None or float(worst) < best[0]):
-                best = (float(worst), title)
-    if best is None:
-        raise DatasheetError(f"row {spec['name']} names no out_of_reach record with a worst figure at ss")
-    return best
+def largest_amplitude(points, limit):
+    amplitudes = sorted(points)
+    if points[amplitudes[0]] > limit:
+        return None
+    for low, high in zip(amplitudes, amplitudes[1:]):
+        if points[high] > limit:
+            start, end = math.log(points[low]), math.log(points[high])
+            return low + (math.log(limit) - start) / (end - start) * (high - low)
+    return math.inf
+
+
+def span_cell(values, digits=3):
+    low, high = number(min(values), digits), number(max(values), digits)
+    return low if low == high else f"{low} to {high}"
+
+
+def at_corners(row, corners, unit):
+    missing = [corner for corner in corners if corner in row["corners"] and corner not in row["figures"]]
+    if missing:
+        raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}, which the "
+                             f"datasheet reports")
+    return listing(f"{number(row['figures'][corner])} {unit} at {corner}"
+                   for corner in corners if corner in row["corners"])
+
+
+def unmet_text(rows, statuses):
+    groups = {}
+    for row in rows:
+        status = "open" if row["pending"] else statuses[row["name"]]
+        if status != "met":
+            groups.setdefault(status, []).append(row["name"])
+    if not groups:
+        return ""
+    parts = [f"{listing(names)} {'is' if len(names) == 1 else 'are'} {status}"
+             for status, names in groups.items()]
+    return f" In this run {listing(parts)}."
+
+
+def input_range_section(rows, statuses, corners):
+    base, sweep = row_named(rows, "range"), row_named(rows, "range_sweep")
+    limit = base["spec"]["max"]
+    sweeps = {}
+    for corner in corners:
+        points = {}
+        for row in (base, sweep):
+            if corner not in row["points"]:
+                raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the input "
+                                     f"range reports")
+            for point, thd in row["points"][corner].items():
+                place = f"{corner} {point_text(point)}".strip()
+                try:
+                    amplitude = float(dict(point)["amplitude"])
+                except (KeyError, ValueError):
+                    raise DatasheetError(f"row {row['name']} has a figure at {place} with no "
+                                         f"amplitude in mVpp") from None
+                if thd <= 0:
+                    raise DatasheetError(f"row {row['name']} gives a THD of {thd:g} % at {place}, "
+                                         f"which can't be interpolated in log THD")
+                points[amplitude] = thd
+        sweeps[corner] = points
+
+    amplitudes = sorted({amplitude for points in sweeps.values() for amplitude in points})
+    lines = []
+    for corner, points in sweeps.items():
+        absent = [f"{amplitude:g}" for amplitude in amplitudes if amplitude not in points]
+        if absent:
+            raise DatasheetError(f"the range rows have no figure at {corner} for {', '.join(absent)} mVpp")
+        largest = largest_amplitude(points, limit)
+        if largest is None:
+            reach = f"none, THD exceeds {limit:g} % at {amplitudes[0]:g} mVpp"
+        elif math.isinf(largest):
+            reach = f"{amplitudes[-1]:g} mVpp or more"
+        else:
+            reach = f"{number(largest, 3)} mVpp"
+        lines.append([corner, *(number(points[amplitude], 3) for amplitude in amplitudes), reach])
+
+    tone = [float(dict(point)["amplitude"]) for point in swept_points(base)]
+    stretch = [float(dict(point)["amplitude"]) for point in swept_points(sweep)]
+    return [
+        "## Input range",
+        "",
+        f"The range row gives the THD at out for a {listing(f'{value:g}' for value in tone)} mVpp "
+        f"40 Hz differential tone, which swings ota_out {max(tone) * GAIN / 2000:g} V either side "
+        f"of vref ({limit_text(base['spec'])} %). The stretch row range_sweep repeats it at "
+        f"{listing(f'{value:g}' for value in stretch)} mVpp. The last column gives the largest "
+        f"amplitude at which THD stays at most {limit:g} %, interpolated linearly in log THD between "
+        f"the two measured amplitudes on either side of {limit:g} %."
+        + unmet_text([base], statuses),
+        "",
+        table(["corner", *(f"THD at {amplitude:g} mVpp (%)" for amplitude in amplitudes),
+               "largest amplitude"], lines),
+        "",
+    ]
+
+
+def power_up_section(run, rows, corners, restore_worst):
+    startup = row_named(rows, "startup")
+    wake = row_named(rows, "wake")
+    restore = row_named(rows, "restore")
+    releases = release_times(run, rows)
+    released = listing(f"{span(releases[corner], 'us', 3)} at {corner}" for corner in corners if corner in releases)
+    wake_worst = max(all_figures(wake))
+
+    tied = {}
+    for corner, logs in row_logs(run, wake, corners).items():
+        for log in logs:
+            check_reset(log, 3)
+        tied[corner] = [value for log in logs for value in printed(log, "release_case3_us")]
+    tied_text = listing(f"{span(values, 'us', 3)} at {corner}" for corner, values in tied.items())
+
+    shift_lines = []
+    for corner, logs in row_logs(run, restore, corners).items():
+        pairs = []
+        for log in logs:
+            shifts, expected = printed(log, "shift_signal_mv"), printed(log, "expected_shift_mv")
+            if len(shifts) != len(expected):
+                raise DatasheetError(f"{log} prints {len(shifts)} shift_signal_mv and "
+                                     f"{len(expected)} expected_shift_mv")
+            pairs += zip(shifts, expected)
+        worst = max(pairs, key=lambda pair: abs(pair[0] - pair[1]))
+        shift_lines.append([corner, span_cell([shift for shift, _ in pairs]),
+                            span_cell([shift for _, shift in pairs]), number(worst[0] - worst[1], 3)])
+
+    return [
+        "## Power-up and restore on en",
+        "",
+        f"Hold en low for {EN_HOLD_MS} ms after vdd and vref are valid. When en rises the bias "
+        f"starts within {number(max(all_figures(startup)))} us (row startup, worst corner), and rst "
+        f"keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over "
+        f"the samples of the wake and restore benches, rst is released {released} after en rises.",
+        "",
+        f"en can also be tied to vdd. A power-on reset then raises rst with the supply, and the "
+        f"timer releases it as it does after en rises. In the wake bench's third case, with en tied "
+        f"to vdd through a 10 us supply ramp, rst is released {tied_text} after the end of the ramp.",
+        "",
+        f"The wake row reads {number(wake_worst)} us over its three cases and the restore row "
+        f"{number(restore_worst)} us at worst (at most {wake['spec']['max']:g} us each)"
+        + (f", so ota_out never leaves the {WINDOW_V} V window after en rises."
+           if wake_worst == 0 and restore_worst == 0 else ".")
+        + f" After an electrode step, a low pulse of {RESTORE_PULSE_US} us or more on en restores "
+        f"the channel, as fast restore does by itself (see Fast restore).",
+        "",
+        f"Every reset, whether from en, the power-on reset or fast restore, stores the electrodes' "
+        f"differential input at the instant rst falls. With a signal present, the baseline of "
+        f"ota_out (and so of out) therefore moves by minus {GAIN} times that input, and the shift "
+        f"drains only through the pseudo-resistors. The restore bench's third case, reported only, "
+        f"drives en low for 20 us under the 2 mVpp 40 Hz tone and compares the mean shift of "
+        f"ota_out over the next tone period with that prediction. The table spans the "
+        f"{restore['samples']} samples at each corner, and the difference is the measured shift "
+        f"minus the expected one in the sample where the two differ most.",
+        "",
+        table(["corner", "shift (mV)", "expected (mV)", "largest difference (mV)"], shift_lines),
+        "",
+    ]
+
+
+def fast_restore_section(run, rows, statuses, corners):
+    window = row_named(rows, "window")
+    recovery = row_named(rows, "recovery")
+    recovery_300 = row_named(rows, "recovery_300")
+    dwell = row_named(rows, "dwell")
+    false_restore = row_named(rows, "no_false_restore")
+    mark = row_named(rows, "ovl_mark")
+
+    levels = [corner_figures(run, window, corners, f"{side}_mv")
+              for side in ("edge_low", "release_low", "clip_low", "edge_high", "release_high", "clip_high")]
+    detector = corner_figures(run, window, corners, "detector_na")
+    held = corner_figures(run, mark, corners, "rst_high_us")
+
+    dwells, bounded = {}, []
+    for row in (recovery, recovery_300):
+        for corner, logs in row_logs(run, row, corners).items():
+            for log in logs:
+                dwells.setdefault(corner, []).extend(printed(log, "dwell_caseN_ms", r"dwell_case\d+_ms"))
+                for case, bound in re.findall(r"\bcase (\d+) still out at the ([\d.]+) s bound", read_log(log)):
+                    bounded.append(f"case {case} at {corner} ({row['name']}, {bound} s)")
+
+    lines = [[corner, *(span_cell(level[corner]) for level in levels), span_cell(dwells[corner], 4),
+              span_cell(held[corner])] for corner in corners]
+
+    recovery_text = (f"After a 50 mV step on either electrode, in either polarity, ota_out is back "
+                     f"within {RECOVERY_WINDOW_V} V of vref {at_corners(recovery, corners, 'ms')} "
+                     f"after the step (row recovery, {limit_text(recovery['spec'])} ms). After a "
+                     f"300 mV step it takes {at_corners(recovery_300, corners, 'ms')} at worst over "
+                     f"{recovery_300['samples']} samples (row recovery_300, "
+                     f"{limit_text(recovery_300['spec'])} ms). The shortest dwell after a 50 mV step "
+                     f"is {at_corners(dwell, corners, 'ms')} (row dwell, {limit_text(dwell['spec'])} "
+                     f"ms), longer than the widest QRS complex.")
+    if bounded:
+        recovery_text += (f" ota_out was still outside the window at the bench's bound in "
+                          f"{listing(bounded)}, so the bench printed the bound.")
+
+    return [
+        "## Fast restore",
+        "",
+        "With fast high, a detector on ota_out restores the channel after an overload without the "
+        "system's help. Two window comparators trip when ota_out leaves the window, whose edges "
+        "are replicas of the follower's own limits, so that they track its clip over the corners. "
+        "A comparator that has tripped holds until ota_out is back near vref. A dwell timer "
+        "restarts whenever the comparators let go, and when it ends the detector raises rst and "
+        "restarts the reset timer, so the OTA stores its offset again as after en rises. ovl is "
+        "high while a comparator holds and while rst is high. With fast low the detector still "
+        "drives ovl but starts no restore.",
+        "",
+        f"The window bench ramps ota_out through both edges and back with fast low. It reads the "
+        f"edge where ovl rises, the release where ovl falls and the clip where the follower's gain "
+        f"falls to 0.5, in mV from vref over the {window['samples']} samples at each corner. The "
+        f"dwell runs from an electrode step until rst rises, over the cases and samples of the "
+        f"recovery bench, and rst high is the time that rst is held in the restore of the ovl_mark "
+        f"bench.",
+        "",
+        table(["corner", "low edge (mV)", "low release (mV)", "low clip (mV)", "high edge (mV)",
+               "high release (mV)", "high clip (mV)", "dwell (ms)", "rst high (us)"], lines),
+        "",
+        f"The window row, the least distance of an edge or a release inside its band, reads "
+        f"{at_corners(window, corners, 'mV')} ({limit_text(window['spec'])} mV). The detector draws "
+        f"{span([value for values in detector.values() for value in values], 'nA', 3)} from vdd "
+        f"with ota_out at vref.",
+        "",
+        recovery_text,
+        "",
+        f"Over a beat train and two tones, the no_false_restore row counts "
+        f"{at_corners(false_restore, corners, 'restores')} at worst over {false_restore['samples']} "
+        f"samples ({limit_text(false_restore['spec'])}). Around a restore after a 300 mV step, the "
+        f"ovl_mark row counts {at_corners(mark, corners, 'samples')} taken with ota_out outside "
+        f"the window or rst high while ovl was low ({limit_text(mark['spec'])})."
+        + unmet_text([window, recovery, recovery_300, dwell, false_restore, mark], statuses),
+        "",
+        "With fast low the pseudo-resistors alone return the channel, in seconds at tt and minutes "
+        "at ss (design note Recovery after an electrode step).",
+        "",
+    ]
 
 
 def sections(settings, config, rows, statuses):
@@ -502,6 +789,7 @@ def sections(settings, config, rows, statuses):
         table(["corner", "level shift", "out"], lines),
         "",
     ]
+    out += input_range_section(rows, statuses, corners)
 
     # electrode offset
     restore = row_named(rows, "restore")
@@ -518,7 +806,8 @@ def sections(settings, config, rows, statuses):
         f"drives en low for {RESTORE_PULSE_US} us. The restore row's worst figure over the corners and samples is {number(restore_worst)} us from en rising "
         f"until ota_out stays within {WINDOW_V} V of vref"
         + (", because ota_out never leaves the window after en rises." if restore_worst == 0 else ".")
-        + " No bench applies a larger offset or step, and no range beyond these is claimed.",
+        + " No bench applies a larger offset or a larger single step, and no range beyond these "
+        "is claimed.",
         "",
     ]
 
@@ -539,54 +828,8 @@ def sections(settings, config, rows, statuses):
         "",
     ]
 
-    # power-up and restore
-    startup = row_named(rows, "startup")
-    wake = row_named(rows, "wake")
-    releases = release_times(run)
-    released = listing(f"{span(releases[corner], 'us', 3)} at {corner}" for corner in corners if corner in releases)
-    wake_worst = max(all_figures(wake))
-    out += [
-        "## Power-up and restore on en",
-        "",
-        f"Hold en low for {EN_HOLD_MS} ms after vdd and vref are valid. When en rises the bias "
-        f"starts within {number(max(all_figures(startup)))} us (row startup, worst corner), and rst "
-        f"keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over "
-        f"the samples of the wake and restore benches, rst is released {released} after en rises.",
-        "",
-        f"The wake row reads {number(wake_worst)} us and the restore row {number(restore_worst)} us "
-        f"at worst (at most {wake['spec']['max']:g} us each)"
-        + (f", so ota_out never leaves the {WINDOW_V} V window after en rises."
-           if wake_worst == 0 and restore_worst == 0 else ".")
-        + f" After an electrode step, a low pulse of {RESTORE_PULSE_US} us or more on en restores "
-        f"the channel.",
-        "",
-    ]
-
-    # recovery
-    recovery = row_named(rows, "recovery")
-    best_ms, best_record = recovery_attempts(recovery["spec"])
-    bounded = []
-    for corner in recovery["figures"]:
-        log = corner_log(run, "recovery", corner)
-        try:
-            bound = re.search(r"still out at the ([\d.]+) s bound", log.read_text(errors="replace"))
-        except OSError as error:
-            raise DatasheetError(f"can't read {log}: {error.strerror}") from None
-        if bound:
-            bounded.append((corner, bound.group(1)))
-    figures = listing(f"{number(value)} ms at {corner}" for corner, value in recovery["figures"].items())
-    text = (f"After a 50 mV step on an electrode the channel returns through the pseudo-resistors "
-            f"alone. The recovery row (at most {recovery['spec']['max']:g} ms) reads {figures}.")
-    if bounded:
-        text += (f" At {listing(corner for corner, _ in bounded)} ota_out was still outside the "
-                 f"window at the bench's {bounded[0][1]} s bound, so the bench printed the bound.")
-    if recovery["pending"] or statuses.get("recovery") == "missed":
-        text += " The row is unmet, and out of reach with this pseudo-resistor."
-    attempts = len(recovery["spec"]["out_of_reach"])
-    text += (f" The {COUNTS.get(attempts, attempts)} recorded attempts with other pseudo-resistors "
-             f"reached no better than {number(best_ms / 1000, 3)} s at ss ({best_record}, design note "
-             f"Recovery after an electrode step). The restore pulse on en is the remedy after a step.")
-    out += ["## Recovery", "", text, ""]
+    out += power_up_section(run, rows, corners, restore_worst)
+    out += fast_restore_section(run, rows, statuses, corners)
 
     # noise
     noise = row_named(rows, "noise")
@@ -643,7 +886,7 @@ def build(settings):
         if key not in checks:
             raise DatasheetError(f"{Path(settings.ota) / 'report.json'} has no {key} check")
 
-    releases = release_times(settings.run)
+    releases = release_times(settings.run, rows)
     if "tt" not in releases:
         raise DatasheetError(f"the wake and restore benches of {settings.run} have no tt sample")
     reset_us = number(round(statistics.median(releases["tt"]), -1), 2)
@@ -717,7 +960,9 @@ def build(settings):
         f"{dirty_note}. signoff's verdict was {report.get('verdict', 'not given')} for the macro "
         f"and {ota_report.get('verdict', 'not given')} for the ota. Rows with mismatch give the "
         f"worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for "
-        f"an upper limit and the nearest a limit for a two-sided row. A blank cell is a corner "
+        f"an upper limit and the nearest a limit for a two-sided row. A row swept over several "
+        f"points gives its worst point in the same way, or each point's figure in the order of "
+        f"its description where it has no limit. A blank cell is a corner "
         f"the row does not cover. The status is signoff's, and a row in the pending list is open.",
         "",
         table(["row", "description", "limit", "unit", *corners, "status", "source"], lines),

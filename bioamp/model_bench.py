@@ -135,7 +135,8 @@ def noise_deck(settings):
     return preamble(settings, "model: macro input noise") + bench_circuit(settings, "noise") + """
 .control
 set num_threads=1
-noise v(out) vsp dec 50 1 500 1
+* 485 points a decade end the sweep at 499.999 Hz, as in the noise bench
+noise v(out) vsp dec 485 1 500 1
 setplot noise1
 wrdata macro_noise.txt inoise_spectrum
 setplot noise2

@@ -7,7 +7,9 @@ was worked with numbers from the kit's model files, and the plan or the testbenc
 meet it. The last column names the bench or test that shows the case in every sign-off run.
 
 Rows C1 to C6 come from a reading and run of the first landed circuit, and rows D1 to D5 from a
-review of the reset while disabled by reading and hand calculation, before it was built.
+review of the reset while disabled by reading and hand calculation, before it was built. Rows F1
+to F5 come from a review of fast restore on overload by reading and hand calculation, with DC
+sweeps of the follower alone and operating points of single devices, before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,43 @@ review of the reset while disabled by reading and hand calculation, before it wa
        project's own. The timer draws the same current before and after its trip, so the startup
        row does not see it (design note Reset timer stepped the bias current).
      - startup bench, row startup; wake bench
+   * - F1
+     - The follower clips before the OTA does: its gain stays above 0.98 only up to vref + 0.25 V
+       at ff and down to vref - 0.30 V at ss. With edges near vref plus or minus 0.4 V, a 4 mV
+       step at ss parks ota_out where the follower's output is flat and ovl is low, so nothing
+       restores and the ADC reads an unmarked rail for seconds.
+     - serious
+     - The follower's range was widened first (design note Follower clipped inside the input
+       range), and the edges are replicas of its limits, set between the largest in-range output
+       and its flat point at every corner (design note Window edges of the overload detector).
+     - window bench, the project's row window over 20 samples a corner; range bench, row range
+   * - F2
+     - A 1 ms dwell restores on an ordinary R wave of 4.5 mV, which stays out for about 7 ms, so
+       the R peak is stored as the new zero and the ST segment is blanked on every beat.
+     - serious
+     - A dwell of about 130 ms to 200 ms, longer than the widest QRS, restarted whenever the
+       comparators let go. A step still returns within 0.3 s.
+     - recovery bench, rows dwell, recovery and recovery_300; no_false_restore bench and row
+   * - F3
+     - The bias block has no vref pin, and an edge made from a device voltage on vref spreads
+       84 mV to 150 mV over the corners, more than the band it must fit.
+     - moderate
+     - The edges are replicas of the follower's limits, referred to vss as those limits are.
+       vref carries only the gates of the hysteresis devices. Their spread over corners and
+       mismatch is budgeted in the design note Window edges of the overload detector.
+     - window bench, row window
+   * - F4
+     - In the built timer only en low pulls rst up, so discharging the delay alone would never
+       close S1 and S2.
+     - moderate
+     - The detector's restore drives a discharge device on the delay (MRD) and a pull-up on rst
+       (MRR) beside the en pull-up. Both hold until ota_out is back, and the timer then releases
+       rst as after en rises.
+     - recovery bench, rows recovery and recovery_300; ovl_mark bench
+   * - F5
+     - ota_out is back inside the window about 5 us after S2 closes while rst stays high for
+       another 89 us to 141 us, so at 2 kS/s an unmarked sample that reads vref lands in 18 % to
+       28 % of restores.
+     - minor
+     - ovl is high while ota_out is outside the window or rst is high.
+     - ovl_mark bench, rows ovl_mark and ovl_response
