@@ -49,8 +49,12 @@ meas tran rst_before_pulse max v(xfixture.xdut.rst) from=3m to=249m
 if rst_before_pulse > half_supply
   let t_restore = -1
   meas tran t_restore when v(xfixture.xdut.rst)=$&half_supply rise=1 from=3m
+  let t_release = -1
+  meas tran t_release when v(xfixture.xdut.rst)=$&half_supply fall=1 from=$&t_restore
   let restore_ms = (t_restore - 3m)*1e3
+  let rst_high_us = (t_release - t_restore)*1e6
   echo "restore_ms = $&restore_ms"
+  echo "rst_high_us = $&rst_high_us"
 else
   echo "ovl_mark: no fast restore before the en pulse"
 end

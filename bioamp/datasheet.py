@@ -25,6 +25,8 @@ RESTORE_PULSE_US = 100
 # longer about texts are cut back to their leading clauses
 DESCRIPTION_CHARS = 80
 
+COUNT_UNITS = ("restores", "samples")
+
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 CURVES = (
@@ -189,10 +191,10 @@ def read_log(log):
         raise DatasheetError(f"can't read {log}: {error.strerror}") from None
 
 
-def printed(log, name, pattern=None):
+def printed(log, name, pattern=None, required=True):
     text = read_log(log)
     found = re.findall(rf"^{pattern or re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
-    if not found:
+    if not found and required:
         raise DatasheetError(f"{log} prints no {name}")
     try:
         return [float(value) for value in found]
@@ -205,15 +207,16 @@ def corner_log(run, bench, corner):
 
 
 def row_logs(run, row, corners):
-    # signoff names a run's folder after its line in values.csv, "tt step=0.3 sample 1" in tt_step_0.3_sample_1
-    bench = row["spec"]["figure"].split(".")[0]
+    # a run's folder is its values.csv place, with _ for spaces and =, as in tt_step_0.3_sample_1
+    folder = Path(run) / "spec" / row["spec"]["figure"].split(".")[0]
     logs = {}
     for corner in corners:
         wheres = row["wheres"].get(corner)
         if not wheres:
-            raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the datasheet reports")
-        logs[corner] = [Path(run) / "spec" / bench / re.sub(r"[ =]", "_", where.split(",")[0].strip())
-                        / "run.log" for where in wheres]
+            raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the datasheet "
+                                 f"reports")
+        logs[corner] = [folder / re.sub(r"[ =]", "_", where.split(",")[0].strip()) / "run.log"
+                        for where in wheres]
     return logs
 
 
@@ -417,6 +420,12 @@ def number(value, digits=4):
     return f"{value:.{places}f}"
 
 
+def row_number(row, value):
+    if row["spec"]["unit"] in COUNT_UNITS and float(value).is_integer():
+        return f"{value:.0f}"
+    return number(value)
+
+
 def span(values, unit, digits=4):
     low, high = number(min(values), digits), number(max(values), digits)
     if low == high:
@@ -488,11 +497,11 @@ def figure_cells(row, corners):
         if corner not in row["corners"]:
             cells.append("")
         elif corner in row["figures"]:
-            cells.append(number(row["figures"][corner]))
+            cells.append(row_number(row, row["figures"][corner]))
         elif corner in row["points"]:
             figures = row["points"][corner]
-            cells.append(" / ".join(number(figures[point]) if point in figures else "not measured"
-                                    for point in swept_points(row)))
+            cells.append(" / ".join(row_number(row, figures[point]) if point in figures
+                                    else "not measured" for point in swept_points(row)))
         else:
             cells.append("not measured")
     return cells
@@ -549,12 +558,12 @@ def span_cell(values, digits=3):
     return low if low == high else f"{low} to {high}"
 
 
-def at_corners(row, corners, unit):
+def at_corners(row, corners, unit=""):
     missing = [corner for corner in corners if corner in row["corners"] and corner not in row["figures"]]
     if missing:
         raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}, which the "
                              f"datasheet reports")
-    return listing(f"{number(row['figures'][corner])} {unit} at {corner}"
+    return listing(" ".join(filter(None, [row_number(row, row["figures"][corner]), unit, "at", corner]))
                    for corner in corners if corner in row["corners"])
 
 
@@ -566,8 +575,8 @@ def unmet_text(rows, statuses):
             groups.setdefault(status, []).append(row["name"])
     if not groups:
         return ""
-    parts = [f"{listing(names)} {'is' if len(names) == 1 else 'are'} {status}"
-             for status, names in groups.items()]
+    parts = [f"the row {names[0]} is {status}" if len(names) == 1
+             else f"the rows {listing(names)} are {status}" for status, names in groups.items()]
     return f" In this run {listing(parts)}."
 
 
@@ -579,8 +588,8 @@ def input_range_section(rows, statuses, corners):
         points = {}
         for row in (base, sweep):
             if corner not in row["points"]:
-                raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the input "
-                                     f"range reports")
+                raise DatasheetError(f"row {row['name']} has no figure at {corner}, which the "
+                                     f"input range reports")
             for point, thd in row["points"][corner].items():
                 place = f"{corner} {point_text(point)}".strip()
                 try:
@@ -599,7 +608,8 @@ def input_range_section(rows, statuses, corners):
     for corner, points in sweeps.items():
         absent = [f"{amplitude:g}" for amplitude in amplitudes if amplitude not in points]
         if absent:
-            raise DatasheetError(f"the range rows have no figure at {corner} for {', '.join(absent)} mVpp")
+            raise DatasheetError(f"the range rows have no figure at {corner} for "
+                                 f"{', '.join(absent)} mVpp")
         largest = largest_amplitude(points, limit)
         if largest is None:
             reach = f"none, THD exceeds {limit:g} % at {amplitudes[0]:g} mVpp"
@@ -633,7 +643,8 @@ def power_up_section(run, rows, corners, restore_worst):
     wake = row_named(rows, "wake")
     restore = row_named(rows, "restore")
     releases = release_times(run, rows)
-    released = listing(f"{span(releases[corner], 'us', 3)} at {corner}" for corner in corners if corner in releases)
+    released = listing(f"{span(releases[corner], 'us', 3)} at {corner}"
+                       for corner in corners if corner in releases)
     wake_worst = max(all_figures(wake))
 
     tied = {}
@@ -647,6 +658,7 @@ def power_up_section(run, rows, corners, restore_worst):
     for corner, logs in row_logs(run, restore, corners).items():
         pairs = []
         for log in logs:
+            check_reset(log, 3)
             shifts, expected = printed(log, "shift_signal_mv"), printed(log, "expected_shift_mv")
             if len(shifts) != len(expected):
                 raise DatasheetError(f"{log} prints {len(shifts)} shift_signal_mv and "
@@ -654,7 +666,8 @@ def power_up_section(run, rows, corners, restore_worst):
             pairs += zip(shifts, expected)
         worst = max(pairs, key=lambda pair: abs(pair[0] - pair[1]))
         shift_lines.append([corner, span_cell([shift for shift, _ in pairs]),
-                            span_cell([shift for _, shift in pairs]), number(worst[0] - worst[1], 3)])
+                            span_cell([expected for _, expected in pairs]),
+                            number(worst[0] - worst[1], 3)])
 
     return [
         "## Power-up and restore on en",
@@ -664,9 +677,10 @@ def power_up_section(run, rows, corners, restore_worst):
         f"keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over "
         f"the samples of the wake and restore benches, rst is released {released} after en rises.",
         "",
-        f"en can also be tied to vdd. A power-on reset then raises rst with the supply, and the "
-        f"timer releases it as it does after en rises. In the wake bench's third case, with en tied "
-        f"to vdd through a 10 us supply ramp, rst is released {tied_text} after the end of the ramp.",
+        f"The en pin can also be tied to vdd. A power-on reset then raises rst with the supply, and "
+        f"the timer releases it as it does after en rises. In the wake bench's third case, with en "
+        f"tied to vdd through a 10 us supply ramp, rst is released {tied_text} after the end of the "
+        f"ramp.",
         "",
         f"The wake row reads {number(wake_worst)} us over its three cases and the restore row "
         f"{number(restore_worst)} us at worst (at most {wake['spec']['max']:g} us each)"
@@ -696,22 +710,28 @@ def fast_restore_section(run, rows, statuses, corners):
     dwell = row_named(rows, "dwell")
     false_restore = row_named(rows, "no_false_restore")
     mark = row_named(rows, "ovl_mark")
+    response = row_named(rows, "ovl_response")
 
-    levels = [corner_figures(run, window, corners, f"{side}_mv")
-              for side in ("edge_low", "release_low", "clip_low", "edge_high", "release_high", "clip_high")]
+    sides = ("edge_low", "release_low", "clip_low", "edge_high", "release_high", "clip_high")
+    levels = [corner_figures(run, window, corners, f"{side}_mv") for side in sides]
     detector = corner_figures(run, window, corners, "detector_na")
-    held = corner_figures(run, mark, corners, "rst_high_us")
 
-    dwells, bounded = {}, []
+    # a case that returns before its dwell ends restores nothing and prints no dwell
+    dwells, bounded = {corner: [] for corner in corners}, []
     for row in (recovery, recovery_300):
         for corner, logs in row_logs(run, row, corners).items():
             for log in logs:
-                dwells.setdefault(corner, []).extend(printed(log, "dwell_caseN_ms", r"dwell_case\d+_ms"))
-                for case, bound in re.findall(r"\bcase (\d+) still out at the ([\d.]+) s bound", read_log(log)):
-                    bounded.append(f"case {case} at {corner} ({row['name']}, {bound} s)")
+                dwells[corner] += printed(log, "dwell_caseN_ms", r"dwell_case\d+_ms", required=False)
+                for case, bound in re.findall(r"\bcase (\d+) still out at the ([\d.]+) s bound",
+                                              read_log(log)):
+                    bounded.append(f"case {case} at {corner} (row {row['name']}, {bound} s bound)")
+    idle = [corner for corner, values in dwells.items() if not values]
+    if idle:
+        raise DatasheetError(f"the recovery bench restored in no case at {', '.join(idle)}, so no "
+                             f"dwell can be reported there")
 
-    lines = [[corner, *(span_cell(level[corner]) for level in levels), span_cell(dwells[corner], 4),
-              span_cell(held[corner])] for corner in corners]
+    lines = [[corner, *(span_cell(level[corner]) for level in levels), span_cell(dwells[corner], 4)]
+             for corner in corners]
 
     recovery_text = (f"After a 50 mV step on either electrode, in either polarity, ota_out is back "
                      f"within {RECOVERY_WINDOW_V} V of vref {at_corners(recovery, corners, 'ms')} "
@@ -720,10 +740,10 @@ def fast_restore_section(run, rows, statuses, corners):
                      f"{recovery_300['samples']} samples (row recovery_300, "
                      f"{limit_text(recovery_300['spec'])} ms). The shortest dwell after a 50 mV step "
                      f"is {at_corners(dwell, corners, 'ms')} (row dwell, {limit_text(dwell['spec'])} "
-                     f"ms), longer than the widest QRS complex.")
+                     f"ms, which is longer than the widest QRS complex).")
     if bounded:
-        recovery_text += (f" ota_out was still outside the window at the bench's bound in "
-                          f"{listing(bounded)}, so the bench printed the bound.")
+        recovery_text += (f" In {listing(bounded)} ota_out was still outside the window at the "
+                          f"bench's bound, so the bench printed the bound.")
 
     return [
         "## Fast restore",
@@ -733,19 +753,18 @@ def fast_restore_section(run, rows, statuses, corners):
         "are replicas of the follower's own limits, so that they track its clip over the corners. "
         "A comparator that has tripped holds until ota_out is back near vref. A dwell timer "
         "restarts whenever the comparators let go, and when it ends the detector raises rst and "
-        "restarts the reset timer, so the OTA stores its offset again as after en rises. ovl is "
-        "high while a comparator holds and while rst is high. With fast low the detector still "
-        "drives ovl but starts no restore.",
+        "restarts the reset timer, so the OTA stores its offset again as after en rises. The ovl "
+        "output is high while a comparator holds and while rst is high. With fast low the "
+        "detector still drives ovl but starts no restore.",
         "",
         f"The window bench ramps ota_out through both edges and back with fast low. It reads the "
         f"edge where ovl rises, the release where ovl falls and the clip where the follower's gain "
         f"falls to 0.5, in mV from vref over the {window['samples']} samples at each corner. The "
         f"dwell runs from an electrode step until rst rises, over the cases and samples of the "
-        f"recovery bench, and rst high is the time that rst is held in the restore of the ovl_mark "
-        f"bench.",
+        f"recovery bench.",
         "",
         table(["corner", "low edge (mV)", "low release (mV)", "low clip (mV)", "high edge (mV)",
-               "high release (mV)", "high clip (mV)", "dwell (ms)", "rst high (us)"], lines),
+               "high release (mV)", "high clip (mV)", "dwell (ms)"], lines),
         "",
         f"The window row, the least distance of an edge or a release inside its band, reads "
         f"{at_corners(window, corners, 'mV')} ({limit_text(window['spec'])} mV). The detector draws "
@@ -754,12 +773,13 @@ def fast_restore_section(run, rows, statuses, corners):
         "",
         recovery_text,
         "",
-        f"Over a beat train and two tones, the no_false_restore row counts "
-        f"{at_corners(false_restore, corners, 'restores')} at worst over {false_restore['samples']} "
-        f"samples ({limit_text(false_restore['spec'])}). Around a restore after a 300 mV step, the "
-        f"ovl_mark row counts {at_corners(mark, corners, 'samples')} taken with ota_out outside "
-        f"the window or rst high while ovl was low ({limit_text(mark['spec'])})."
-        + unmet_text([window, recovery, recovery_300, dwell, false_restore, mark], statuses),
+        f"The no_false_restore row, the restores during a beat train and two tones, reads "
+        f"{at_corners(false_restore, corners)} at worst over {false_restore['samples']} samples "
+        f"({limit_text(false_restore['spec'])}). The ovl_response row, from a 300 mV step until ovl "
+        f"rises, reads {at_corners(response, corners, 'us')} ({limit_text(response['spec'])} us). "
+        f"The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, "
+        f"reads {at_corners(mark, corners)} ({limit_text(mark['spec'])})."
+        + unmet_text([window, recovery, recovery_300, dwell, false_restore, response, mark], statuses),
         "",
         "With fast low the pseudo-resistors alone return the channel, in seconds at tt and minutes "
         "at ss (design note Recovery after an electrode step).",
@@ -962,8 +982,8 @@ def build(settings):
         f"worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for "
         f"an upper limit and the nearest a limit for a two-sided row. A row swept over several "
         f"points gives its worst point in the same way, or each point's figure in the order of "
-        f"its description where it has no limit. A blank cell is a corner "
-        f"the row does not cover. The status is signoff's, and a row in the pending list is open.",
+        f"its description where it has no limit. A blank cell is a corner the row does not cover. "
+        f"The status is signoff's, and a row in the pending list is open.",
         "",
         table(["row", "description", "limit", "unit", *corners, "status", "source"], lines),
         "",

@@ -50,6 +50,16 @@ def table_rows(text):
     return rows
 
 
+def section(text, title):
+    return text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
 def failure(folder, capsys):
     assert run(folder) == 1
     message = capsys.readouterr().err.strip()
@@ -64,6 +74,9 @@ def failure(folder, capsys):
     ("ota_offset", (4.2, 4.1, 4.4)),
     ("cmrr", (80.0, 83.1, 64.7)),
     ("gain_mismatch", (40.40, 39.62, 39.60)),
+    ("recovery_300", (203.9, 212.6, 135.6)),
+    ("window", (28.4, 19.6, 4.3)),
+    ("no_false_restore", (0, 1, 1)),
 ])
 def test_worst_sample_per_corner(case, row, worst):
     assert run(case) == 0
@@ -86,9 +99,62 @@ def test_pending_row_is_open(case):
     assert table_rows(text)["recovery"][7] == "open"
 
 
-def test_recovery_best_attempt(case):
+def test_swept_row_lists_its_points(case):
     assert run(case) == 0
-    assert "no better than 17.3 s at ss" in (case / "datasheet.md").read_text()
+    cells = table_rows((case / "datasheet.md").read_text())["range_sweep"]
+    assert cells[1].endswith("(amplitude 7 / 8)")
+    assert cells[4:8] == ["0.8000 / 2.000", "0.5500 / 0.9000", "2.400 / 3.100", "reported (stretch)"]
+
+
+def test_fast_restore_levels_and_dwell(case):
+    assert run(case) == 0
+    text = section((case / "datasheet.md").read_text(), "Fast restore")
+    rows = table_rows(text)
+    assert rows["tt"][1:] == ["-389 to -382", "-66.8 to -61.3", "-420 to -418", "532 to 548",
+                              "98.7 to 104", "602 to 612", "187.1 to 203.8"]
+    assert rows["ss"][7] == "189.6 to 212.5"
+    assert rows["ff"][1] == "-461 to -453"
+    assert "37.1 nA to 53.8 nA from vdd" in text
+    assert "In case 2 at ss (row recovery, 1.2 s bound) ota_out was still outside" in text
+    assert "203.9 ms at tt, 212.6 ms at ss and 135.6 ms at ff" in text
+    assert "the row recovery is open and the row no_false_restore is missed" in text
+
+
+@pytest.mark.parametrize("points, largest", [
+    ({8: 2.0, 7: 0.8, 6: 0.5}, 7.2435),
+    ({6: 0.5, 7: 2.0, 8: 4.0}, 6.5),
+    ({6: 0.3, 7: 1.0, 8: 1.5}, 7.0),
+])
+def test_largest_amplitude_interpolates_log_thd(points, largest):
+    assert datasheet.largest_amplitude(points, 1) == pytest.approx(largest, abs=1e-4)
+
+
+def test_largest_amplitude_ends():
+    assert datasheet.largest_amplitude({6: 0.3, 7: 0.5, 8: 0.9}, 1) == float("inf")
+    assert datasheet.largest_amplitude({6: 1.2, 7: 0.5, 8: 0.9}, 1) is None
+
+
+def test_input_range_per_corner(case):
+    assert run(case) == 0
+    rows = table_rows(section((case / "datasheet.md").read_text(), "Input range"))
+    assert rows["tt"][1:] == ["0.500", "0.800", "2.00", "7.24 mVpp"]
+    assert rows["ss"][4] == "8 mVpp or more"
+    assert rows["ff"][4] == "none, THD exceeds 1 % at 6 mVpp"
+
+
+def test_shift_after_reset_with_signal(case):
+    assert run(case) == 0
+    rows = table_rows(section((case / "datasheet.md").read_text(), "Power-up and restore on en"))
+    assert rows["tt"][1:] == ["-62.4 to -58.8", "-60.9 to -58.3", "-1.50"]
+    assert rows["ss"][3] == "-2.20"
+    assert rows["ff"][3] == "2.60"
+
+
+def test_wake_with_en_tied_high(case):
+    assert run(case) == 0
+    text = section((case / "datasheet.md").read_text(), "Power-up and restore on en")
+    assert "155 us to 156 us at tt, 158 us to 161 us at ss and 118 us at ff after the end" in text
+    assert "130 us to 131 us at tt" in text
 
 
 # failures
@@ -122,3 +188,47 @@ def test_row_without_figure(case, capsys):
     values.write_text("".join(line for line in values.read_text().splitlines(True)
                               if not line.startswith("standby,")))
     assert "row standby has no figure" in failure(case, capsys)
+
+
+def test_missing_window_log(case, capsys):
+    (case / "bioamp" / "spec" / "window" / "ss_sample_2" / "run.log").unlink()
+    assert "window/ss_sample_2/run.log" in failure(case, capsys)
+
+
+def test_garbled_window_level(case, capsys):
+    edit(case / "bioamp" / "spec" / "window" / "tt_sample_1" / "run.log",
+         "edge_high_mv = 532.4", "edge_high_mv = 532.4mV")
+    assert "edge_high_mv that is not a number" in failure(case, capsys)
+
+
+def test_missing_range_figure(case, capsys):
+    edit(case / "bioamp" / "spec" / "values.csv", "range_sweep,ss amplitude=8,0.90,%,schematic\n", "")
+    assert "no figure at ss for 8 mVpp" in failure(case, capsys)
+
+
+def test_missing_range_row_at_a_corner(case, capsys):
+    edit(case / "bioamp" / "spec" / "values.csv", "range,ff amplitude=6,1.60,%,schematic\n", "")
+    assert "row range has no figure at ff" in failure(case, capsys)
+
+
+def test_missing_dwell_log(case, capsys):
+    (case / "bioamp" / "spec" / "recovery" / "ff_bound_0.4_step_0.3_sample_2" / "run.log").unlink()
+    assert "ff_bound_0.4_step_0.3_sample_2/run.log" in failure(case, capsys)
+
+
+def test_missing_shift(case, capsys):
+    edit(case / "bioamp" / "spec" / "restore" / "ff_sample_2" / "run.log", "shift_signal_mv = -87.0\n", "")
+    assert "prints no shift_signal_mv" in failure(case, capsys)
+
+
+def test_dead_reset(case, capsys):
+    edit(case / "bioamp" / "spec" / "wake" / "ss_sample_1" / "run.log", "t_wake_case3 = 0\n",
+         "wake: case 3 rst never rose above half supply\nt_wake_case3 = 0\n")
+    assert "rst never rose in case 3" in failure(case, capsys)
+
+
+def test_no_restore_at_a_corner(case, capsys):
+    for log in (case / "bioamp" / "spec" / "recovery").glob("ff*/run.log"):
+        log.write_text("".join(line for line in log.read_text().splitlines(True)
+                               if not line.startswith("dwell_")))
+    assert "restored in no case at ff" in failure(case, capsys)

@@ -84,8 +84,24 @@ name = "recovery"
 figure = "recovery.t_recover_ms"
 max = 1000
 unit = "ms"
-about = "time until ota_out is back within 0.15 V of vref after a 50 mV step on either electrode, either polarity"
-out_of_reach = ["tests/cases/datasheet/attempt_1.rst", "tests/cases/datasheet/attempt_2.rst"]
+about = "time until ota_out is back within 0.15 V of vref after a 50 mV step on either electrode, either polarity, fast high"
+
+[[spec]]
+name = "recovery_300"
+figure = "recovery.t_recover_ms"
+max = 300
+unit = "ms"
+about = "time until ota_out is back within 0.15 V of vref after a 300 mV step on either electrode, either polarity, fast high"
+at = {step = 0.3, bound = 0.4}
+samples = 2
+corners = ["tt", "ss", "ff"]
+
+[[spec]]
+name = "dwell"
+figure = "recovery.dwell_ms"
+min = 120
+unit = "ms"
+about = "shortest dwell of fast restore, from a 50 mV electrode step until rst rises, longer than the widest qrs"
 
 [[spec]]
 name = "ota_dc_gain"
@@ -107,7 +123,7 @@ figure = "wake.t_wake_us"
 max = 1000
 unit = "us"
 about = "from en rising until ota_out stays within 0.12 V of vref, after a supply ramp and after standby"
-samples = 1
+samples = 2
 corners = ["tt", "ss", "ff"]
 
 [[spec]]
@@ -116,7 +132,7 @@ figure = "restore.t_restore_us"
 max = 1000
 unit = "us"
 about = "from en rising after a 100 us low pulse until ota_out stays within 0.12 V of vref, after a 300 mV electrode step"
-samples = 1
+samples = 2
 corners = ["tt", "ss", "ff"]
 
 [[spec]]
@@ -137,3 +153,51 @@ unit = "mV"
 about = "distance of ota_out from vref at the operating point with en high and code 7"
 samples = 3
 corners = ["tt", "ss", "ff"]
+
+[[spec]]
+name = "window"
+figure = "window.window_margin_mv"
+min = 0
+unit = "mV"
+about = "least distance of a window edge, as ovl switches, inside the band from the largest in-range output (vref plus or minus 0.3 V) to the follower's clip (gain 0.5)"
+samples = 2
+corners = ["tt", "ss", "ff"]
+
+[[spec]]
+name = "no_false_restore"
+figure = "no_false_restore.restores"
+max = 0
+unit = "restores"
+about = "restores during a beat train, ten periods of a 6 mVpp 40 Hz tone, and the 2 mVpp tone on the 100 mV electrode offset"
+samples = 2
+corners = ["tt", "ss", "ff"]
+
+[[spec]]
+name = "ovl_mark"
+figure = "ovl_mark.unmarked_samples"
+max = 0
+unit = "samples"
+about = "samples at any phase of the 2 kS/s clock taken while ota_out is outside the window or rst is high with ovl low"
+
+[[spec]]
+name = "ovl_response"
+figure = "ovl_mark.ovl_delay_us"
+max = 20
+unit = "us"
+about = "time from a 300 mV electrode step until ovl rises"
+
+[[spec]]
+name = "range"
+figure = "range.thd_pct"
+max = 1
+unit = "%"
+about = "THD at the follower output for a 6 mVpp 40 Hz differential input over four tone periods"
+at = {amplitude = 6}
+
+[[spec]]
+name = "range_sweep"
+figure = "range.thd_pct"
+stretch = true
+unit = "%"
+about = "THD of larger tones, reported, from which the datasheet gives the largest amplitude at most 1 %"
+at = {amplitude = [7, 8]}

@@ -17,6 +17,7 @@ transconductance. The supply current is trimmed to 2.5 uA by a 4-bit code on the
             └─ Rp ─┘                           │ tail, vcn, vcp     │ ifvf
  ibias, en, trim[3:0] ─────────── bias ────────┴───────────────────┘
  (bias also drives en_b and the delayed rst onto the reset switches in coupling)
+ ota_out, fast ─── detector ─── ovl    (window and dwell; restore clears the timer and raises rst)
 ```
 
 Cin is 100 unit MIM capacitors on each side and Cf is one unit, so the gain is a count of units.
@@ -29,9 +30,31 @@ en_b. The switches are nfet_01v8_lvt of 0.42 um / 0.15 um in an isolated p-well 
 vref, so their junctions on inp and inn sit near zero bias instead of leaking to the substrate.
 rst comes from a timer in the bias cell: a 1.2 nA bias current charges a 0.4 pF MIM capacitor,
 and a trip device releases rst about 130 us after en rises (89 us to 141 us over the corners and
-20 samples). Until then the OTA runs in unity gain and stores its own offset, so ota_out starts
-within a few millivolts of vref after every enable, whatever happened in standby or during the
-supply ramp.
+20 samples). A 0.2 pF MIM capacitor from vdd also raises rst with a supply ramp, so the reset runs
+even with en tied high. Until rst falls the OTA runs in unity gain and stores its own offset.
+
+The reset stores whatever the electrodes carry at the instant rst falls. With no signal ota_out
+starts within a few millivolts of vref after every enable, wake or restore. With a signal present
+the output baseline moves by minus 100 times the differential input at that instant, and that
+shift drains only through the pseudo-resistors (seconds at tt, minutes at ss). A 2 mVpp tone
+released at an ordinary moment can leave a shift of tens of millivolts, and one released at its
+peak about 0.1 V. The restore bench reports the shift beside 100 times the input at release.
+
+## Fast restore on overload
+
+An electrode step of a few millivolts rails the channel, and the pseudo-resistors alone bring it
+back in seconds at tt and minutes at ss. With fast high, an overload detector in its own leaf
+cell restores the channel by itself. Two comparators watch ota_out against a window whose edges
+are replicas of the follower's limits, so they sit between the largest in-range output (vref
+plus or minus 0.3 V) and the point where the follower's output goes flat, at every corner. A
+comparator that trips holds until ota_out is back within about 0.1 V of vref. While either holds,
+a 12 pA source discharges a 4 pF dwell capacitor. When the dwell ends (about 130 ms to 200 ms,
+longer than the widest QRS), the detector clears the timer's delay and pulls rst high, the OTA
+autozeroes in unity gain, and the timer releases rst about 0.1 ms later with ota_out at vref. A
+beat or a tone that leaves the window crosses back within a period, so it restarts the dwell and
+never restores. The detector draws about 45 nA at code 7, from the ibias line, and nothing while
+en is low. ovl is high from the moment ota_out leaves the window until the comparators let go,
+and while rst is high, so the system can mark every sample that an overload or a restore spoils.
 
 ## Pins
 
@@ -41,7 +64,9 @@ supply ramp.
 | elp, eln | analog in | electrode pair |
 | vref | analog in | 0.8 V reference for the OTA inputs and output, no DC load. While en is low it recharges the coupling network through the reset switches |
 | ibias | analog | 100 nA drawn out of this pin to vss by the system while en is high. en low ties ibias to vdd inside the macro, so the system must turn its sink off while en is low, or about 102 nA flows from vdd |
-| en | digital in | high enables. Low turns every bias branch off and resets inp, inn and ota_out to vref, and the reset is held for about 130 us after en rises. Hold en low for 1 ms after vdd and vref are valid. A low pulse of 100 us or more restores the channel after an electrode step |
+| en | digital in | high enables. Low turns every bias branch off and resets inp, inn and ota_out to vref, and the reset is held for about 130 us after en rises. A supply ramp starts the same reset with en high. Hold en low for 1 ms after vdd and vref are valid where the system can. A low pulse of 100 us or more restores the channel after an electrode step |
+| fast | digital in | high enables fast restore: an overload that holds for the dwell (about 130 ms to 200 ms) restores the channel. Low leaves recovery to the pseudo-resistors |
+| ovl | digital out | high while ota_out is outside the window (held until it is back within about 0.1 V of vref) or rst is high. It rises within 11 us of a step |
 | trim3 to trim0 | digital in | tail trim code, code 7 gives 1.0 uA of tail |
 | out | analog out | follower output to the ADC sampling switch |
 
@@ -137,10 +162,15 @@ residual error for two mismatch samples of the given seed.
 
     make trim CORNER=ss SEED=7
 
-A 50 mV electrode step returns through the pseudo-resistors alone in seconds at tt and minutes
-at ss. The recovery bench runs with a 120 s bound at one corner:
+With fast low, a 50 mV electrode step returns through the pseudo-resistors alone in seconds at
+tt and minutes at ss. The recovery bench runs that case with a 120 s bound at one corner:
 
     make recovery-long CORNER=tt
+
+The THD of 6 mVpp to 8 mVpp tones at one corner, from which the largest in-range amplitude is
+read, runs with:
+
+    make range-sweep CORNER=ff
 
 Each block's shortest bench runs once more, outside CI, at the eight crossings of supply,
 temperature and passives that the locked corners leave out. doc/crossings.rst holds the figures.
@@ -185,13 +215,15 @@ phase margin row. Both input capacitors typed as ten units instead of one hundre
 (tests/cases/input_capacitor_ten_units.patch) must fail the gain row, and the model's gain falls
 with it, because the model bench measures the smaller Cin. One quad unit with its gate on the
 other input (tests/cases/quad_gate_on_other_input.patch) must fail LVS of the drawn ota, and so
-must the recycling-stack patch when the layout is not redrawn after it.
+must the recycling-stack patch when the layout is not redrawn after it. The detector's dwell
+capacitor typed as one unit instead of twenty (tests/cases/dwell_capacitor_one_unit.patch) must
+fail the dwell row.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells (bias, ota, coupling, fvf) with their symbols. bias and ota are typed out by draw.py from sizes.json (make schematics) |
+| xschem | leaf cells (bias, ota, coupling, fvf, detector) with their symbols. bias, ota and detector are typed out by draw.py from sizes.json (make schematics) |
 | layout | the ota drawn in Magic (ota.tcl with quad.tcl and mirror.tcl, make layout) and the plot script of doc/layout.png |
 | spice | the macro bioamp, hand-written above the leaf cells, with estimated wire loads |
 | benches | ngspice testbenches and the bench fixture (electrodes, pin drivers, ADC sampling) |
