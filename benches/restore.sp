@@ -18,6 +18,10 @@ xfixture vdd vdda sp sn vref out hold fixture code=7 en_first={t_low} enable_mid
 * a tighter reltol does the same but fails the operating point.
 .option chgtol=1e-17 trtol=1
 
+* a source on its own, whose pulse edges set the time grid of the tone case
+vgrid grid 0 pulse(0 0 0 10n 10n 1 2)
+rgrid grid 0 1meg
+
 .save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(vdd) v(sp) v(sn)
 
 .control
@@ -107,7 +111,10 @@ end
 alter @vsp[pwl] = [ $&drive_p ]
 alter @vsn[pwl] = [ $&drive_n ]
 
-tran 0.5u $&t_stop 0 2u
+* 2 us steps from en falling until 0.4 ms after it rises, which covers the release, then up
+* to 50 us, which the tone needs no finer than
+alter @vgrid[pulse] = [ 0 0 2m 10n 10n 1u 2u 210 ]
+tran 0.5u $&t_stop 0 50u
 let last = length(time) - 1
 let rst = v(xfixture.xdut.rst)
 let half_supply = 0.5*v(vdd)[last]
