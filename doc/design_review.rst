@@ -56,9 +56,9 @@ sweeps of the follower alone and operating points of single devices, before it w
      - The MOS-bipolar element conducts exponentially in both polarities, through its channel
        one way and its junction into the centre well the other.
      - recovery bench, a 50 mV step of each polarity on each electrode, the project's own row
-       of 1 s. The row is missed at tt and ss (14.5 s and over 120 s, make recovery-long,
-       schematic), and the design note Recovery after an electrode step records the analysis and
-       three attempts
+       of 1 s. With the pseudo-resistors alone the row is missed at tt and ss (14.5 s and over
+       120 s, make recovery-long, schematic), as the design note Recovery after an electrode
+       step records with three attempts. Fast restore (rows F1 to F5) meets it
    * - R5
      - The loop-gain error 1/(A0 beta) is 1.06 % (0.09 dB) at 80 dB and holds at any frequency.
        At 70 dB the gain is 39.58 dB, 0.08 dB from the limit.

@@ -1,6 +1,11 @@
 Recovery after an electrode step
 ================================
 
+This note is the history of the pseudo-resistor alone, as the channel behaves with fast low. With
+fast high the overload detector restores the channel after its dwell, and the recovery row is met
+that way (README, section Fast restore on overload). ``make recovery-long`` runs the cases below
+with fast low.
+
 Each OTA input is held at the 0.8 V reference by a pseudo-resistor, which on the inverting side
 sits across the feedback capacitor Cf (one unit, about 200 fF and 180 fF at ff with low
 capacitance). In the committed coupling cell it is two pfet_01v8 MOS-bipolar elements of
@@ -14,7 +19,7 @@ and either polarity, at tt, ss and ff. The recovery bench runs the four cases be
 its bound of 1.2 s, and prints the time of the last return into the window (t_recover_case1 to
 t_recover_case4, and the worst as t_recover_ms). A case still out at the bound reads the bound
 and the log says so. The bound is the deck's parameter bound, in seconds, and
-``make recovery-long`` reruns the bench with ``--at bound=120``.
+``make recovery-long`` reruns the bench with fast low and ``--at bound=120``.
 
 .. list-table::
    :header-rows: 1
