@@ -13,18 +13,42 @@ vref vref 0 0.8
 vsp sp vref pwl(0 0 3m 0 3.001m {step} 63m {step} 63.001m {2*step})
 vsn sn vref dc 0
 xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
-+ enable=1 enable_mid=0 en_first=250m en_second=250.1m
+
+* sources on their own, whose pulse edges set the time grid
+vgrid grid 0 pulse(0 0 0 10n 10n 1 2)
+rgrid grid 0 1meg
+vgrid_en grid_en 0 pulse(0 0 0 10n 10n 1 2)
+rgrid_en grid_en 0 1meg
 
 .save v(xfixture.xdut.ota_out) v(xfixture.xdut.rst) v(xfixture.ovl) v(vdd)
 + v(xfixture.xdut.xdetector.edge_low) v(xfixture.xdut.xdetector.edge_high)
 
 .control
-* the sampling switch is held closed, so its sources are free to set the time grid:
-* 2 us after each step and through the en pulse, then free
+* en low until 1 ms, so the reset centres the channel whatever the operating point left (at a
+* reltol of 1e-4 it fails over to ngspice's transient one), and low again for 100 us at 250 ms
 let supply = @vdd[dc]
-alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 3m 10n 10n 1u 2u 100 ]
-alter @v.xfixture.vsample_b[pulse] = [ 0 0 63m 10n 10n 1u 2u 100 ]
-alter @v.xfixture.vreset[pulse] = [ 0 0 250m 10n 10n 1u 2u 300 ]
+let drive = vector(12)
+let drive[0] = 0
+let drive[1] = 0
+let drive[2] = 1m
+let drive[3] = 0
+let drive[4] = 1.00001m
+let drive[5] = supply
+let drive[6] = 250m
+let drive[7] = supply
+let drive[8] = 250.00001m
+let drive[9] = 0
+let drive[10] = 250.1m
+let drive[11] = 0
+alter @v.xfixture.xpins.ven[pwl] = [ $&drive 250.10001m $&supply ]
+
+* the sampling switch is held closed, so its sources are free to set the time grid:
+* 2 us through the wake's release, after each step and through the en pulse, then free
+alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 250 ]
+alter @v.xfixture.vreset[pulse] = [ 0 0 0 10n 10n 1 2 ]
+alter @v.xfixture.vsample_b[pulse] = [ 0 0 3m 10n 10n 1u 2u 100 ]
+alter @vgrid[pulse] = [ 0 0 63m 10n 10n 1u 2u 100 ]
+alter @vgrid_en[pulse] = [ 0 0 250m 10n 10n 1u 2u 300 ]
 * the detector's latches hold through a trip only at a reltol of 1e-4
 option reltol=1e-4
 tran 10u 0.3 0 500u

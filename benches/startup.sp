@@ -76,10 +76,16 @@ let ramp_end = 10u
 let current_tail = i(vsense_tail)
 let current_ifvf = i(vsense_ifvf)
 let current_branch = i(vsense_bias) - i(vsense_tail) - i(vsense_ifvf) - i(vsense_ibias)
-let current_supply = i(vsense_bias) + i(vsense_ota) + i(vsense_fvf) + i(vsense_detector)
+let current_supply = i(vsense_bias) + i(vsense_ota) + i(vsense_fvf)
+
+* the detector's supply is printed beside them and not judged, because its gates switch ovl
+* when rst falls about 130 us after the ramp, which is no bias current settling
+let current_detector = i(vsense_detector)
 
 let t_settle = 0
-foreach name tail ifvf branch supply
+let index = 0
+foreach name tail ifvf branch supply detector
+  let index = index + 1
   let signal = current_$name
   let final = signal[length(signal) - 1]
   if final <= 0
@@ -111,7 +117,7 @@ foreach name tail ifvf branch supply
   let final_ua = final*1e6
   echo "t_settle_$name = $&settle"
   echo "{$name}_ua = $&final_ua"
-  if settle > t_settle
+  if settle > t_settle & index < 5
     let t_settle = settle
   end
 end

@@ -72,10 +72,22 @@ def read_log_value(text, name=READING):
     return parse_reading(found[0])
 
 
+GMIN_STEP_FAILED = re.compile(r"(?i)^warning: (dynamic|true) gmin stepping failed$")
+GMIN_STEP_DONE = re.compile(r"(?im)^note: (dynamic|true) gmin stepping completed\s*$")
+
+
 def check_log(log):
-    # ngspice exits with 0 after a failed measure, so its log is searched for the failure
-    if failure := re.search(r"(?im)^.*\b(error|aborted|failed)\b.*$", log):
-        raise BenchError(f"ngspice reported '{failure[0].strip()}'")
+    # ngspice exits with 0 after a failed measure, so its log is searched for the failure.
+    # a gmin stepping that fails is no failure when a later gmin stepping completes the
+    # operating point, because that is the point the run then uses
+    recovered = GMIN_STEP_DONE.search(log) is not None
+    for line in log.splitlines():
+        line = line.strip()
+        if not re.search(r"(?i)\b(error|aborted|failed)\b", line):
+            continue
+        if recovered and GMIN_STEP_FAILED.match(line):
+            continue
+        raise BenchError(f"ngspice reported '{line}'")
 
 
 def supply_reading(log):

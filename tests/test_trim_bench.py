@@ -24,6 +24,26 @@ def test_failed_measure_in_a_log():
         supply_reading((CASES / "supply_failed.log").read_text())
 
 
+def test_gmin_stepping_that_a_later_one_completes():
+    log = (CASES / "supply_code07.log").read_text()
+    steps = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert supply_reading(steps + log) == pytest.approx(2.39915)
+
+
+@pytest.mark.parametrize("steps", [
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+    "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+    "Warning: source stepping failed\nNote: Transient op finished successfully\n",
+    "Warning: True gmin stepping failed\nNote: Dynamic gmin stepping completed\n"
+    "Warning: source stepping failed\n",
+])
+def test_operating_point_that_no_gmin_stepping_completes(steps):
+    log = (CASES / "supply_code07.log").read_text()
+    with pytest.raises(BenchError, match="failed"):
+        supply_reading(steps + log)
+
+
 def test_meas_line_is_not_the_reading():
     text = "supply_a            =  -2.399150e-06 from=  5.000000e-04 to=  1.000000e-03\n"
     with pytest.raises(TrimError, match="no line"):

@@ -163,9 +163,10 @@ def bias():
           "clears the delay while the detector restores,\\nso the timer starts again when it lets go")
     s.mos(8100, 0, "pfet_01v8", "MRR", p["sw_w"], p["sw_l"], dict(D="rst", G="restore_b", S="vdd", B="vdd"),
           "charges rst while the detector restores, beside MRU")
-    s.cap(8100, 300, "CPOR", p["por_w"], p["por_l"], "vdd", "rst",
-          "power-on reset: about 0.2 pF against the 20 fF on rst,\\nso rst rises with a supply ramp even with en tied high.\\n"
-          "MRC lets go of it once the delay has charged")
+    s.cap(8100, 300, "CPOR", p["por_w"], p["por_l"], "en", "rst",
+          "power-on reset: about 0.2 pF against the 20 fF on rst, so every\\nrise of en, also with en tied to a ramping supply, raises rst.\\n"
+          "MRC lets go of it once the delay has charged. Tied to en, not vdd,\\n"
+          "because on vdd the charge it returns at the trip stepped the\\nbias current past the start-up bench's 2 % for 170 us")
     s.write(f"{out}/bias.sch")
 
 
