@@ -19,9 +19,9 @@ bsp sp vref v = 0.5*beats*(beat(time - 0.1, 3m) + beat(time - 0.6, -5m))
 bsn sn vref v = -0.5*beats*(beat(time - 0.1, 3m) + beat(time - 0.6, -5m))
 + - tone*0.25m*cos(2*pi*40*(time - 2m))*max(min((time - 2m)/1u, 1), 0)
 
-* an operating point that fails over to a transient one starts from a power-up, whose reset
-* ends within 0.2 ms, before any stimulus
-xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0
+* en rises at 1 ms, so the reset centres the channel whatever the operating point left. At
+* a reltol of 1e-4 it fails over to ngspice's transient one.
+xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0 enable=0 enable_mid=1 en_first=1m
 
 
 .save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(xfixture.xdut.xdetector.dwell) v(vdd)
@@ -47,13 +47,14 @@ foreach case 1 2 3
   end
   reset
 
-  * the sampling switch is held closed, so its sources need set no time grid
+  * the sampling switch is held closed, so its sources are free to set the time grid:
+  * 2 us through the wake's release, then free
   let supply = @vdd[dc]
-  alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 0 10n 10n 1 2 ]
+  alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 250 ]
   alter @v.xfixture.vsample_b[pulse] = [ 0 0 0 10n 10n 1 2 ]
   alter @v.xfixture.vreset[pulse] = [ 0 0 0 10n 10n 1 2 ]
-  * the detector's latches hold through a trip only at a reltol of 1e-4
-  option reltol=1e-4
+  * with the default tolerances a step could land the detector's latches in their other state
+  option reltol=1e-4 chgtol=1e-17 trtol=1
   tran 10u $&t_stop 0 200u
   let last = length(time) - 1
   if time[last] < t_stop - 1u

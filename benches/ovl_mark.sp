@@ -49,8 +49,8 @@ alter @v.xfixture.vreset[pulse] = [ 0 0 0 10n 10n 1 2 ]
 alter @v.xfixture.vsample_b[pulse] = [ 0 0 3m 10n 10n 1u 2u 100 ]
 alter @vgrid[pulse] = [ 0 0 63m 10n 10n 1u 2u 100 ]
 alter @vgrid_en[pulse] = [ 0 0 250m 10n 10n 1u 2u 300 ]
-* the detector's latches hold through a trip only at a reltol of 1e-4
-option reltol=1e-4
+* with the default tolerances a step could land the detector's latches in their other state
+option reltol=1e-4 chgtol=1e-17 trtol=1
 tran 10u 0.3 0 500u
 let last = length(time) - 1
 if time[last] < 0.3 - 1u

@@ -15,9 +15,10 @@ vref vref 0 0.8
 vsp sp vref pwl(0 0 3m 0 3.001m {step_p})
 vsn sn vref pwl(0 0 3m 0 3.001m {step_n})
 
-* fast rises at 1 ms, and the step follows at 3 ms. An operating point that fails over to a
-* transient one starts from a power-up, whose reset ends within 0.2 ms.
+* en rises at 1 ms, so the reset centres the channel whatever the operating point left. At
+* a reltol of 1e-4 it fails over to ngspice's transient one. The step follows at 3 ms.
 xfixture vdd vdda sp sn vref out hold fixture code=7 clocked=0 fast_on={fast_on}
++ enable=0 enable_mid=1 en_first=1m
 
 .save v(xfixture.xdut.ota_out) v(vref) v(xfixture.xdut.rst) v(vdd)
 
@@ -40,20 +41,20 @@ foreach case 1 2 3 4
   reset
 
   * the sampling and reset switches are held, so their sources are free to set the time grid.
-  * With fast restore: steps of up to 200 us, which ngspice shortens through the restore. At
-  * the default reltol one case in several lost the comparator's hold in a single step as
-  * the dwell tripped, so it is 1e-4. The pseudo-resistors alone need
-  * 2 us to 5 ms, 20 us to 13 ms, 1 ms to 1.21 s and steps of up to 20 ms after, because a
-  * coarser grid misses the charge that they move in the first 200 us and lands on another
-  * end point. Gear is used because the tail is taken in steps far longer than the loop's
-  * time constants.
+  * With fast restore: 2 us through the wake's release, then steps of up to 200 us, which
+  * ngspice shortens through the restore. With the default tolerances one case in several
+  * landed the detector's latches in their other state in a single step as the dwell tripped,
+  * so reltol, chgtol and trtol are tightened. The pseudo-resistors alone need 2 us to 5 ms,
+  * 20 us to 13 ms, 1 ms to 1.21 s and steps of up to 20 ms after, because a coarser grid
+  * misses the charge that they move in the first 200 us and lands on another end point.
+  * Gear is used because the tail is taken in steps far longer than the loop's time constants.
   let supply = @vdd[dc]
   option method=gear
   if fast_on = 1
-    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 0 10n 10n 1 2 ]
+    alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 250 ]
     alter @v.xfixture.vsample_b[pulse] = [ 0 0 0 10n 10n 1 2 ]
     alter @v.xfixture.vreset[pulse] = [ 0 0 0 10n 10n 1 2 ]
-    option reltol=1e-4
+    option reltol=1e-4 chgtol=1e-17 trtol=1
     tran 100u $&bound 0 200u
   else
     alter @v.xfixture.vsample[pulse] = [ $&supply $&supply 1m 10n 10n 1u 2u 2000 ]

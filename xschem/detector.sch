@@ -886,9 +886,29 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 6920 270 0 1 {name=l195 sig_type=std_logic lab=dwell_feedback}
-C {devices/lab_pin.sym} 6920 330 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6920 330 0 1 {name=l196 sig_type=std_logic lab=dwell_limit}
 C {devices/lab_pin.sym} 6880 300 0 0 {name=l197 sig_type=std_logic lab=outside}
 C {devices/lab_pin.sym} 6920 300 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 600 0 0 {name=MFL
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6920 570 0 1 {name=l199 sig_type=std_logic lab=dwell_limit}
+C {devices/lab_pin.sym} 6920 630 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6880 600 0 0 {name=l201 sig_type=std_logic lab=dwell_bias}
+C {devices/lab_pin.sym} 6920 600 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {limits the feedback to about 0.6 nA, fifty times the sink, so the
+snap takes milliseconds and dwell cannot reach vss in one step} 6840 650 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 300 0 0 {name=MAE
 L=0.5
 W=0.42
@@ -903,10 +923,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6520 270 0 1 {name=l199 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 6520 330 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 6480 300 0 0 {name=l201 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 6520 300 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6520 270 0 1 {name=l203 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 6520 330 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6480 300 0 0 {name=l205 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 6520 300 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {holds armed low while en is low} 6440 350 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7300 -300 0 0 {name=MRGPA
 L=0.5
@@ -922,10 +942,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7320 -270 0 1 {name=l203 sig_type=std_logic lab=restore_b}
-C {devices/lab_pin.sym} 7320 -330 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 7280 -300 0 0 {name=l205 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 7320 -300 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7320 -270 0 1 {name=l207 sig_type=std_logic lab=restore_b}
+C {devices/lab_pin.sym} 7320 -330 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7280 -300 0 0 {name=l209 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 7320 -300 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {restore only with fast high} 7240 -250 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7700 -300 0 0 {name=MRGPB
 L=0.5
@@ -941,10 +961,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7720 -270 0 1 {name=l207 sig_type=std_logic lab=restore_b}
-C {devices/lab_pin.sym} 7720 -330 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 7680 -300 0 0 {name=l209 sig_type=std_logic lab=fast}
-C {devices/lab_pin.sym} 7720 -300 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7720 -270 0 1 {name=l211 sig_type=std_logic lab=restore_b}
+C {devices/lab_pin.sym} 7720 -330 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7680 -300 0 0 {name=l213 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 7720 -300 0 1 {name=l214 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 7300 -50 0 0 {name=MRGNA
 L=0.5
 W=0.42
@@ -959,10 +979,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7320 -80 0 1 {name=l211 sig_type=std_logic lab=restore_b}
-C {devices/lab_pin.sym} 7320 -20 0 1 {name=l212 sig_type=std_logic lab=mrg_mid}
-C {devices/lab_pin.sym} 7280 -50 0 0 {name=l213 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 7320 -50 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7320 -80 0 1 {name=l215 sig_type=std_logic lab=restore_b}
+C {devices/lab_pin.sym} 7320 -20 0 1 {name=l216 sig_type=std_logic lab=mrg_mid}
+C {devices/lab_pin.sym} 7280 -50 0 0 {name=l217 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 7320 -50 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 7300 200 0 0 {name=MRGNB
 L=0.5
 W=0.42
@@ -977,10 +997,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7320 170 0 1 {name=l215 sig_type=std_logic lab=mrg_mid}
-C {devices/lab_pin.sym} 7320 230 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 7280 200 0 0 {name=l217 sig_type=std_logic lab=fast}
-C {devices/lab_pin.sym} 7320 200 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7320 170 0 1 {name=l219 sig_type=std_logic lab=mrg_mid}
+C {devices/lab_pin.sym} 7320 230 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7280 200 0 0 {name=l221 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 7320 200 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 8100 -300 0 0 {name=MRIP
 L=0.5
 W=1
@@ -995,10 +1015,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8120 -270 0 1 {name=l219 sig_type=std_logic lab=restore}
-C {devices/lab_pin.sym} 8120 -330 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 8080 -300 0 0 {name=l221 sig_type=std_logic lab=restore_b}
-C {devices/lab_pin.sym} 8120 -300 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8120 -270 0 1 {name=l223 sig_type=std_logic lab=restore}
+C {devices/lab_pin.sym} 8120 -330 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8080 -300 0 0 {name=l225 sig_type=std_logic lab=restore_b}
+C {devices/lab_pin.sym} 8120 -300 0 1 {name=l226 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 8100 -50 0 0 {name=MRIN
 L=0.5
 W=0.42
@@ -1013,10 +1033,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8120 -80 0 1 {name=l223 sig_type=std_logic lab=restore}
-C {devices/lab_pin.sym} 8120 -20 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 8080 -50 0 0 {name=l225 sig_type=std_logic lab=restore_b}
-C {devices/lab_pin.sym} 8120 -50 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8120 -80 0 1 {name=l227 sig_type=std_logic lab=restore}
+C {devices/lab_pin.sym} 8120 -20 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8080 -50 0 0 {name=l229 sig_type=std_logic lab=restore_b}
+C {devices/lab_pin.sym} 8120 -50 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 8500 -300 0 0 {name=MOGPA
 L=0.5
 W=1
@@ -1031,10 +1051,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8520 -270 0 1 {name=l227 sig_type=std_logic lab=mog_mid}
-C {devices/lab_pin.sym} 8520 -330 0 1 {name=l228 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 8480 -300 0 0 {name=l229 sig_type=std_logic lab=outside}
-C {devices/lab_pin.sym} 8520 -300 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8520 -270 0 1 {name=l231 sig_type=std_logic lab=mog_mid}
+C {devices/lab_pin.sym} 8520 -330 0 1 {name=l232 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8480 -300 0 0 {name=l233 sig_type=std_logic lab=outside}
+C {devices/lab_pin.sym} 8520 -300 0 1 {name=l234 sig_type=std_logic lab=vdd}
 T {ovl: outside the window or rst high, so every sample
 that an overload or a restore spoils is marked} 8440 -250 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8500 -50 0 0 {name=MOGPB
@@ -1051,10 +1071,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8520 -20 0 1 {name=l231 sig_type=std_logic lab=ovl_b}
-C {devices/lab_pin.sym} 8520 -80 0 1 {name=l232 sig_type=std_logic lab=mog_mid}
-C {devices/lab_pin.sym} 8480 -50 0 0 {name=l233 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 8520 -50 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 8520 -20 0 1 {name=l235 sig_type=std_logic lab=ovl_b}
+C {devices/lab_pin.sym} 8520 -80 0 1 {name=l236 sig_type=std_logic lab=mog_mid}
+C {devices/lab_pin.sym} 8480 -50 0 0 {name=l237 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 8520 -50 0 1 {name=l238 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 8500 200 0 0 {name=MOGNA
 L=0.5
 W=0.42
@@ -1069,10 +1089,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8520 170 0 1 {name=l235 sig_type=std_logic lab=ovl_b}
-C {devices/lab_pin.sym} 8520 230 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 8480 200 0 0 {name=l237 sig_type=std_logic lab=outside}
-C {devices/lab_pin.sym} 8520 200 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8520 170 0 1 {name=l239 sig_type=std_logic lab=ovl_b}
+C {devices/lab_pin.sym} 8520 230 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8480 200 0 0 {name=l241 sig_type=std_logic lab=outside}
+C {devices/lab_pin.sym} 8520 200 0 1 {name=l242 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 8900 200 0 0 {name=MOGNB
 L=0.5
 W=0.42
@@ -1087,10 +1107,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 8920 170 0 1 {name=l239 sig_type=std_logic lab=ovl_b}
-C {devices/lab_pin.sym} 8920 230 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 8880 200 0 0 {name=l241 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 8920 200 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8920 170 0 1 {name=l243 sig_type=std_logic lab=ovl_b}
+C {devices/lab_pin.sym} 8920 230 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8880 200 0 0 {name=l245 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 8920 200 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 9300 -300 0 0 {name=MOIP
 L=0.5
 W=1
@@ -1105,10 +1125,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 9320 -270 0 1 {name=l243 sig_type=std_logic lab=ovl}
-C {devices/lab_pin.sym} 9320 -330 0 1 {name=l244 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 9280 -300 0 0 {name=l245 sig_type=std_logic lab=ovl_b}
-C {devices/lab_pin.sym} 9320 -300 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9320 -270 0 1 {name=l247 sig_type=std_logic lab=ovl}
+C {devices/lab_pin.sym} 9320 -330 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9280 -300 0 0 {name=l249 sig_type=std_logic lab=ovl_b}
+C {devices/lab_pin.sym} 9320 -300 0 1 {name=l250 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 9300 -50 0 0 {name=MOIN
 L=0.5
 W=0.42
@@ -1123,7 +1143,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 9320 -80 0 1 {name=l247 sig_type=std_logic lab=ovl}
-C {devices/lab_pin.sym} 9320 -20 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 9280 -50 0 0 {name=l249 sig_type=std_logic lab=ovl_b}
-C {devices/lab_pin.sym} 9320 -50 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 9320 -80 0 1 {name=l251 sig_type=std_logic lab=ovl}
+C {devices/lab_pin.sym} 9320 -20 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 9280 -50 0 0 {name=l253 sig_type=std_logic lab=ovl_b}
+C {devices/lab_pin.sym} 9320 -50 0 1 {name=l254 sig_type=std_logic lab=vss}

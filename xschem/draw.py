@@ -306,7 +306,10 @@ def detector():
           "load, about 0.6 nA, drawn only while MTP conducts")
     s.mos(6900, 0, "nfet_01v8", "MFB", p["gate_wn"], p["gate_l"], dict(D="dwell", G="armed", S="dwell_feedback", B="vss"),
           "positive feedback: armed empties dwell,\\nso armed snaps and no gate sits at mid supply")
-    s.mos(6900, 300, "nfet_01v8", "MFS", p["gate_wn"], p["gate_l"], dict(D="dwell_feedback", G="outside", S="vss", B="vss"))
+    s.mos(6900, 300, "nfet_01v8", "MFS", p["gate_wn"], p["gate_l"], dict(D="dwell_feedback", G="outside", S="dwell_limit", B="vss"))
+    s.mos(6900, 600, "nfet_01v8", "MFL", p["armed_load_w"], p["armed_load_l"], dict(D="dwell_limit", G="dwell_bias", S="vss", B="vss"),
+          "limits the feedback to about 0.6 nA, fifty times the sink, so the\\n"
+          "snap takes milliseconds and dwell cannot reach vss in one step")
     s.mos(6500, 300, "nfet_01v8", "MAE", p["gate_wn"], p["gate_l"], dict(D="armed", G="en_b", S="vss", B="vss"),
           "holds armed low while en is low")
 
