@@ -38,5 +38,7 @@ ss. The flat points are now:
      - vref - 0.40 V
      - vref + 0.36 V
 
-The flat points are from the window bench (schematic follower, 0.3 V/ms ramp), and the 0.98
-points from a DC sweep of the follower alone with its bias cell.
+The flat points are from the window bench in the CI run of commit 3128d2f (schematic follower,
+0.3 V/ms ramp, nominal), and the 0.98 points from a DC sweep of the follower alone with its bias
+cell at the sizes of commit 29c7d32. With the wider follower the largest tone with THD at most
+1 % is 8 mVpp at tt, about 7.1 mVpp at ss and 6.9 mVpp at ff (range bench, same CI run).

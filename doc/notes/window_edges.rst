@@ -16,33 +16,33 @@ Each comparator trips with its pair balanced: the mirror output is twice the dio
 load equal to the tail. A load of a single long device (0.5 um / 20 um) carried about 8 nA of a
 9.5 nA tail at ss and moved the low edge 35 mV.
 
-Window bench, schematic, 20 samples a corner (the row window is the least of the four distances
-to the band and of the two release margins below):
+The window bench in the CI run of commit 3128d2f (schematic detector and follower, 20 samples a
+corner) gives, in mV from vref (the row window is the least of the four distances to the band
+and of the two release margins of the design note Steps returned inside the window and stayed
+far from vref):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - low edge
-     - high edge
-     - sigma low, high
+     - low edge, mean (range)
+     - high edge, mean (range)
      - least margin
    * - tt
-     - vref - 0.389 V
-     - vref + 0.532 V
-     - 7.8 mV, 16.9 mV
-     - 26.8 mV
+     - -398 (-409 to -387)
+     - 529 (500 to 565)
+     - 26.8
    * - ss
-     - vref - 0.338 V
-     - vref + 0.655 V
-     - 7.8 mV, 16.0 mV
-     - 19.6 mV
+     - -347 (-358 to -336)
+     - 653 (627 to 687)
+     - 19.6
    * - ff
-     - vref - 0.461 V
-     - vref + 0.364 V
-     - 9.4 mV, 17.2 mV
-     - 4.4 mV
+     - -471 (-486 to -457)
+     - 361 (330 to 396)
+     - 4.3
 
-The least margin at ff is the low edge against the follower's flat point (sample 1). Its
-spread comes from the pair (lvt pfet, 4 um2), the replica diode (2.2 um2) and the mirror. The
-detector draws 44.6 nA at tt with ota_out at vref (41.7 nA to 50.4 nA over the samples).
+The least margin at ff is the low edge against the follower's flat point. The edges' spread over
+the samples (sigma about 8 mV low and 17 mV high) comes from the pair (lvt pfet, 4 um2), the
+replica diodes and the mirrors, and the high edge is wider because the thick-oxide replica and
+the follower's M2 do not match each other. The detector draws 44.8 nA at tt with ota_out at vref
+(42.1 nA to 50.4 nA over the corners and samples).

@@ -72,83 +72,91 @@ and while rst is high, so the system can mark every sample that an overload or a
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/bioamp.toml` in `make test` on commit
-5e7ae7c, the run that the datasheet is built from. The ota is the extracted layout (capacitance
-only), and bias, coupling and fvf are their schematic netlists, so signoff's table calls the rows
-met on the schematic. The model rows come from the model with its parameters from the model
-bench at the same corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff
-(1.98 V, 70 C, low R and C). Rows with mismatch give the worst of 20 fixed-seed samples a corner.
-The document OTA layout (section Schematic against extracted) sets each row beside its figure
-with the ota's schematic.
+Every figure below was printed by `signoff run signoff/bioamp.toml` in the CI run (`.ci/run`) of
+commit 3128d2f on a clean clone. The ota is the extracted layout (capacitance only), and bias,
+coupling, fvf and detector are their schematic netlists, so signoff's table calls the rows met on
+the schematic. The model rows come from the model with its parameters from the model bench at the
+same corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V,
+70 C, low R and C). Rows with mismatch give the worst of 20 fixed-seed samples a corner. Every
+row is met, and signoff/pending is empty.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.887 | 39.888 | 39.891 |
-| gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.874 | 39.877 | 39.878 |
-| gain at 100 Hz, worst mismatch sample (dB) | 39.5 to 40.5, own row | 39.863 | 39.866 | 39.865 |
-| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 (stretch 4) | 2.999 | 2.953 | 3.112 |
-| high-pass corner (Hz) | at most 3 | 0.0106 | 0.0019 | 0.884 |
-| upper corner (Hz) | at least 2000 | 3468 | 3217 | 3528 |
-| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0047 | 0.0082 | 0.0290 |
-| supply current at code 7 (uA) | at most 5 | 2.379 | | |
-| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.36 | 1.33 | 1.41 |
-| supply error before trim, sigma (%) | reported | 2.21 | 2.20 | 2.22 |
-| supply error with the trim held at the corner (%) | at most 6 | 1.36 | 2.22 | 1.50 |
-| OTA loop phase margin (deg) | at least 60 | 87.8 | 88.0 | 87.6 |
-| OTA phase margin in reset, unity gain (deg) | at least 45, own row | 51.5 | 50.4 | 50.4 |
-| follower loop phase margin (deg) | at least 60 | 75.3 | 75.8 | 74.8 |
-| bias start-up (us) | at most 100 | 35.9 | 43.2 | 27.7 |
-| wake, en rising to ota_out within 0.12 V of vref (us) | at most 1000, own row | 0 | 0 | 0 |
+| tone gain at 40 Hz, transient (dB) | 39.5 to 40.5 | 39.88 | 39.88 | 39.89 |
+| gain at 100 Hz, AC (dB) | 39.5 to 40.5 | 39.87 | 39.88 | 39.88 |
+| gain at 100 Hz, worst mismatch sample (dB) | 39.5 to 40.5, own row | 39.86 | 39.87 | 39.87 |
+| input-referred noise, 1 Hz to 500 Hz (uVrms) | at most 6 (stretch 4) | 3.026 | 2.978 | 3.143 |
+| high-pass corner (Hz) | at most 3 | 0.0107 | 0.0019 | 0.884 |
+| upper corner (Hz) | at least 2000 | 3459 | 3210 | 3517 |
+| THD, 2 mVpp at 40 Hz (%) | at most 1 | 0.0056 | 0.0045 | 0.0267 |
+| THD, 6 mVpp at 40 Hz (%) | at most 1, own row range | 0.085 | 0.268 | 0.544 |
+| THD, 7 and 8 mVpp at 40 Hz (%) | reported | 0.31, 0.94 | 0.88, 1.93 | 1.09, 2.15 |
+| supply current at code 7 (uA) | at most 5 | 2.422 | | |
+| supply error after trim, 27 C and 1.8 V (%) | at most 6 | 1.33 | 1.45 | 1.28 |
+| supply error before trim, sigma (%) | reported | 2.49 | 2.49 | 2.50 |
+| supply error with the trim held at the corner (%) | at most 6 | 1.33 | 2.45 | 1.11 |
+| OTA loop phase margin (deg) | at least 60 | 87.8 | 88.1 | 87.6 |
+| OTA phase margin in reset, unity gain (deg) | at least 45, own row | 51.4 | 50.3 | 50.3 |
+| follower loop phase margin (deg) | at least 60 | 80.7 | 81.6 | 79.8 |
+| bias start-up (us) | at most 100 | 23.1 | 28.0 | 22.2 |
+| wake, en rising or supply ramp to ota_out within 0.12 V of vref (us) | at most 1000, own row | 12.2 | 26.0 | 2.6 |
 | restore after a 300 mV step and a 100 us en pulse (us) | at most 1000, own row | 0 | 0 | 0 |
-| standby supply current, en low, sink off (nA) | at most 10, own row | 1.81 | 1.62 | 2.11 |
-| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 80.0 | 83.1 | 64.7 |
+| recovery after a 50 mV step, fast high (ms) | at most 1000, own row | 201 | 202 | 129 |
+| recovery after a 300 mV step, fast high, worst sample (ms) | at most 300, own row | 214 | 214 | 141 |
+| dwell of fast restore, shortest (ms) | at least 120, own row | 201 | 202 | 129 |
+| restores in the beat train and tones, worst sample | none, own row | 0 | 0 | 0 |
+| window margin, worst sample (mV) | at least 0, own row | 26.8 | 19.6 | 4.3 |
+| unmarked spoiled samples | none, own row | 0 | 0 | 0 |
+| ovl response to a step (us) | at most 20, own row | 8.8 | 10.8 | 6.9 |
+| standby supply current, en low, sink off (nA) | at most 10, own row | 1.82 | 1.62 | 3.28 |
+| CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 80.5 | 83.1 | 66.5 |
 | OTA open-loop DC gain (dB) | at least 85, own row | 92.9 | 92.3 | 91.5 |
-| OTA output offset from vref, worst sample (mV) | at most 20, own row | 4.23 | 4.12 | 4.40 |
-| ota_out centre during the tone (mV) | at most 20, own row | 0.41 | 0.66 | 0.54 |
-| recovery after a 50 mV electrode step (ms) | at most 1000, own row | over 1200 | over 1200 | 185 |
-| model noise against transistors (%) | at most 20 | 1.41 | 1.35 | 12.14 |
+| OTA output offset from vref, worst sample (mV) | at most 20, own row | 4.43 | 3.34 | 3.34 |
+| ota_out centre during the tone (mV) | at most 20, own row | 0.43 | 0.79 | 0.54 |
+| model noise against transistors (%) | at most 20 | 2.29 | 2.19 | 11.01 |
 | model noise, 1 Hz to 500 Hz (uVrms) | reported | 2.957 | 2.913 | 3.490 |
-| model gain at 100 Hz (dB) | reported | 39.937 | 39.922 | 39.939 |
-| model high-pass and upper corners (Hz) | reported | 0.0100, 3400 | 0.00217, 3170 | 0.889, 3460 |
-| model supply current at code 7 (uA) | reported | 2.378 | 2.354 | 2.387 |
+| model gain at 100 Hz (dB) | reported | 39.935 | 39.920 | 39.937 |
+| model supply current at code 7 (uA) | reported | 2.422 | 2.398 | 2.433 |
 
-The drawn ota alone (`signoff run signoff/ota.toml`, same `make test`) has no DRC violation, matches its
-schematic in LVS (64 devices, 8 ports), covers 101.0 um x 114.5 um (11,569 um2) with 1635 fF of
-wiring capacitance, and gives an open-loop DC gain of 92.9 dB, 92.3 dB and 91.5 dB at tt, ss and
-ff (row of its own, at least 85 dB).
+The supply current at code 7 rose from 2.379 uA (CI of 6f09786, before the detector) to 2.422 uA.
+The detector itself draws 44.8 nA at tt (42.1 nA to 50.4 nA over the corners and samples of the
+window bench). The noise figures moved up by about 0.9 % because the noise bench now integrates
+to 500 Hz, where its old sweep stopped at 479 Hz.
 
-One row is open, and signoff/pending lists it. Recovery is out of reach with this
-pseudo-resistor: a 50 mV step on an electrode leaves ota_out outside 0.15 V of vref for 14.5 s at
-tt and over 120 s at ss (make recovery-long, the recovery bench with a 120 s bound, schematic,
-before the reset switches were added), because the pseudo-resistors that keep the high-pass
-corner under 3 Hz at ff conduct too little when cold. The design note Recovery after an electrode
-step gives the analysis and three recorded attempts, the best of which reaches 17.3 s at ss. A low
-pulse of 100 us on en, which resets the coupling network, is the user's remedy after a step.
+The window bench gives the edges of the overload window and the follower's flat points (gain 0.5)
+as ovl switches on a 0.3 V/ms ramp of ota_out, in mV from vref, mean (lowest to highest) of 20
+samples:
 
-Wake and restore read 0 us because ota_out never leaves the 0.12 V window after en rises. rst is
-released 122 us to 133 us after en at tt, 128 us to 141 us at ss and 89 us to 98 us at ff, and
-1.5 ms after en ota_out sits within 7.1 mV of vref in every case and sample (schematic, .ci/run on
-a clean clone of commit ca6042c).
+| corner | low edge | high edge | low release | high release | follower flat, low | follower flat, high |
+|---|---|---|---|---|---|---|
+| tt | -398 (-409 to -387) | 529 (500 to 565) | -59 | 90 | -437 | 606 |
+| ss | -347 (-358 to -336) | 653 (627 to 687) | -52 | 86 | -404 | 718 |
+| ff | -471 (-486 to -457) | 361 (330 to 396) | -71 | 91 | -489 | 470 |
 
-The noise figure is the continuous .noise figure. It leaves out the shot noise of the junctions on
-inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not model
-it. The design note Reset switches moved the inputs off vref estimates the switches' share at
-about 1.6 uVrms on inn and 1.4 uVrms on inp at ff. The model's estimate of the switch junctions'
-noise, from the conductance that its bench measures, is 2.39 uVrms at ff and 0.22 uVrms at tt,
-and it estimates the noise that 2 kS/s sampling folds into the band at 4.0 uVrms to 4.3 uVrms
-(document Behavioural model, section Results). THD is
-taken from the value that the 2 pF capacitor holds in the 90 ns between the sampling switch opening
-and the reset, where it is flat. Figures below 0.01 % depend on that read point and on the
-transient's time step. At tt the tran bench gives 0.004 % to 0.018 % when read up to 50 us
-before the switch opens, and 0.0042 %, 0.0057 % and 0.0048 % with maximum steps of 2 us, 5 us and
-10 us (schematic, commit 9188388, before the reset switches were added).
-At ss, figures at the teraohm input nodes (f_low, the offset) are partly numerical, because gmin
-across the well junctions pulls the inputs below vref (design note Input common mode under gmin).
+The largest in-range output is vref plus or minus 0.30 V (a 6 mVpp tone). The dwell, from a step
+until rst rises, is 201 ms at tt, 202 ms at ss and 129 ms at ff after a 50 mV step (row dwell),
+and over the 20 samples of the 300 mV step it spans 187 ms to 214 ms at tt and ss and 100 ms to
+141 ms at ff, so at ff it can be shorter than the widest QRS (120 ms). A beat restarts the dwell
+once ota_out is back near vref, and the no_false_restore row is met in every sample at ff. rst
+then stays high for
+160 us at tt and 164 us at ss (ovl_mark bench). At ff the pseudo-resistors bring a step back
+before the dwell ends, so no fast restore runs there. The largest amplitude with THD at most 1 %
+is 8 mVpp at tt, about 7.1 mVpp at ss and about 6.9 mVpp at ff (interpolated from the rows above).
 
-Each block's shortest bench was also run at eight crossings of process, supply, temperature and
-passives outside the locked corners (make crossings, with the ota's schematic, commit ba5b56e).
-Every row is met there, and doc/crossings.rst gives the figures. They have not been rerun with the
-drawn ota.
+With the 2 mVpp tone present, a 20 us en pulse stored a baseline shift of -83.5 mV to -85.6 mV at
+tt against -85.2 mV to -85.4 mV expected from 100 times the input at release, and -75.7 mV to
+-79.4 mV against -85.8 mV at ff, where part of the shift has already drained through the faster
+pseudo-resistors within the averaging period.
+
+The CI run took 32 minutes on 8 cores, of which the bioamp configuration's benches took
+about 28 minutes, more than the 30 minutes that CI aims at for the whole job. The recovery bench,
+with its tightened tolerances, took 11 minutes of it.
+
+The drawn ota alone (`signoff run signoff/ota.toml`, same run) has no DRC violation, matches its
+schematic in LVS, and gives an open-loop DC gain of 92.9 dB, 92.3 dB and 91.5 dB at tt, ss and ff
+(row of its own, at least 85 dB). The fast restore benches have not been run at the crossings of
+supply, temperature and passives, and doc/crossings.rst names the schematic run of ba5b56e,
+before the drawn ota and the detector.
 
 ## Use
 
