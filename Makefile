@@ -18,19 +18,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem -N $*.spice xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the ota core, drawn by the kit's device generators in Magic
+# the drawn blocks, placed from the kit's device generators in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ota.mag
+DRAWN := ota
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 
-build/layout/ota.mag: layout/ota.tcl layout/quad.tcl layout/mirror.tcl xschem/sizes.json
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/ota.tcl > magic.log 2>&1
-	@test -s $@ || { echo "no ota.mag, see build/layout/magic.log"; exit 1; }
+layout: $(LAYOUTS)
 
-build/layout/ota.gds: build/layout/ota.mag layout/gds.tcl
-	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1
-	@test -s $@ || { echo "no ota.gds, see build/layout/gds.log"; exit 1; }
+# every block's script writes its cell and the kit's generated devices into
+# build/layout, whose hashed names keep the blocks apart
+build/layout/ota.mag: layout/quad.tcl layout/mirror.tcl
+
+build/layout/%.mag: layout/%.tcl xschem/sizes.json
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s $@ || { echo "no $*.mag, see build/layout/$*.log"; exit 1; }
+
+build/layout/%.gds: build/layout/%.mag layout/gds.tcl
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/gds.tcl > $*_gds.log 2>&1
+	@test -s $@ || { echo "no $*.gds, see build/layout/$*_gds.log"; exit 1; }
 
 # the model bench at tt, the source of the records and of the datasheet's curves
 MODEL_RUN := build/model/spec/model/tt

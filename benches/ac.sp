@@ -1,6 +1,7 @@
 subhertzbioamp ac: gain and band edges from the electrode pair to the follower output
 .include ../spice/bioamp.spice
 .include fixture.inc
+.include blocks.inc
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}

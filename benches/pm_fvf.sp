@@ -1,6 +1,7 @@
 subhertzbioamp pm_fvf: follower loop gain at the m2 gate by tian's two injections
 .include ../spice/bioamp.spice
 .include fixture.inc
+.include blocks.inc
 
 vdd vdd 0 {vdd}
 vref vref 0 0.8

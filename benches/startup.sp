@@ -1,6 +1,7 @@
 subhertzbioamp startup: bias currents after a 10 us supply ramp with en tied to vdd
 .include ../spice/bioamp.spice
 .include fixture.inc
+.include blocks.inc
 
 .param ramp=10u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

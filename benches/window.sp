@@ -1,6 +1,7 @@
 subhertzbioamp window: overload window of the detector against the follower's clip and the in-range output
 .include ../spice/bioamp.spice
 .include fixture.inc
+.include blocks.inc
 
 vdd vdd 0 {vdd}
 vref vref 0 0.8

@@ -1,3 +1,3 @@
-load ota
-gds write ota.gds
+load $env(CELL)
+gds write $env(CELL).gds
 quit -noprompt
