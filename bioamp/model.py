@@ -192,14 +192,35 @@ def fit_supply(codes, currents):
 
 
 def fit_noise(f, density, low=BAND[0], high=BAND[1]):
-    # least squares on density = floor + flicker / f, weighted to relative error
+    # density = floor + flicker / f. The floor is the level where the density is flat above the
+    # band, which sets the noise that sampling folds in; the flicker term then gives the band's
+    # own integral, weighted by the same trapezoids as the data so that the fit is exact for
+    # that form.
     f, density = np.asarray(f, dtype=float), np.asarray(density, dtype=float)
-    keep = (f >= low) & (f <= high) & np.isfinite(density) & (density > 0)
-    if np.count_nonzero(keep) < 4:
+    usable = np.isfinite(f) & np.isfinite(density) & (density > 0) & (f > 0)
+    f, density = f[usable], density[usable]
+    order = np.argsort(f)
+    f, density = f[order], density[order]
+
+    inside = (f >= low) & (f <= high)
+    if np.count_nonzero(inside) < 4:
         raise ModelError("the noise fit needs four or more points inside the band")
-    f, density = f[keep], density[keep]
-    design = np.column_stack([np.ones_like(f), 1 / f]) / density[:, None]
-    (floor, flicker), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    above = f > high
+    if np.count_nonzero(above) < 3:
+        raise ModelError("the noise fit needs three or more points above the band")
+    flat = above & (density <= 1.1 * density[above].min())
+    if np.count_nonzero(flat) < 3:
+        raise ModelError("the density above the band has no flat part of three or more points")
+
+    band_f = f[inside]
+    weights = np.zeros_like(band_f)
+    steps = np.diff(band_f) / 2
+    weights[:-1] += steps
+    weights[1:] += steps
+    system = np.array([[weights.sum(), np.sum(weights / band_f)],
+                       [1.0, np.mean(1 / f[flat])]])
+    target = np.array([np.sum(weights * density[inside]), np.mean(density[flat])])
+    floor, flicker = np.linalg.solve(system, target)
     if floor < 0 or flicker < 0:
         raise ModelError(f"the noise fit gave a negative term (floor {floor:.3g}, flicker {flicker:.3g})")
     return float(floor), float(flicker)

@@ -44,7 +44,7 @@ meas ac a_dc find vdb(ota_out) at=1m
 meas ac a_1k find vdb(ota_out) at=1k
 echo "ota_gain_db = $&a_dc"
 echo "ota_gain_1k_db = $&a_1k"
-noise v(ota_out) vinp dec 20 1 1k
+noise v(ota_out) vinp dec 20 1 100k
 setplot noise1
 wrdata ota_noise.txt inoise_spectrum
 alter rshort resistance = 1m
@@ -142,6 +142,10 @@ wrdata macro_noise.txt inoise_spectrum
 setplot noise2
 let vin_uvrms = inoise_total*1e6
 echo "transistor_noise_uvrms = $&vin_uvrms"
+* the output density past the sampler's 50th image, for the noise that 2 kS/s sampling folds in
+noise v(out) vsp dec 100 1 110k
+setplot noise3
+wrdata wide_noise.txt onoise_spectrum inoise_spectrum
 quit 0
 .endc
 .end
@@ -182,6 +186,30 @@ def spectrum(path):
     if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 4:
         raise BenchError(f"{path} holds no spectrum")
     return data[:, 0], data[:, 1] ** 2
+
+
+def folded_uvrms(path, rate=model.SAMPLE_RATE, orders=50):
+    # output noise in every band that 2 kS/s sampling folds into the band, referred to the
+    # input by the gain at 100 Hz
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read the spectrum {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] < 4 or data.shape[0] < 4:
+        raise BenchError(f"{path} holds no output and input spectra")
+    f, output, referred = data[:, 0], data[:, 1], data[:, 3]
+    low, high = model.BAND
+    if f[-1] < orders * rate + high:
+        raise BenchError(f"{path} ends at {f[-1]:.4g} Hz, short of the {orders}th image")
+    gain = np.interp(100.0, f, output / referred)
+    folded = 0.0
+    for order in range(1, orders + 1):
+        for sign in (-1, 1):
+            edges = sorted((order * rate + sign * low, order * rate + sign * high))
+            grid = np.linspace(*edges, 400)
+            density = np.interp(grid, f, output ** 2)
+            folded += float(np.sum((density[1:] + density[:-1]) * np.diff(grid)) / 2)
+    return 1e6 * math.sqrt(folded) / gain
 
 
 def measure(settings):
@@ -234,6 +262,12 @@ def main():
 
     (settings.folder / "model_parameters.json").write_text(json.dumps(p.to_dict(), indent=1) + "\n")
     transistor = macro["transistor_noise_uvrms"]
+    try:
+        transistor_aliased = folded_uvrms(settings.folder / "wide_noise.txt")
+    except BenchError as error:
+        print(f"bioamp.model_bench: {error}", file=sys.stderr)
+        return 1
+    adc = math.hypot(figures["noise_uvrms"], figures["aliased_uvrms"])
     for name, value in [
         ("cin_pf", p.cin * 1e12), ("cf_pf", p.cf * 1e12), ("cp_pf", p.cp * 1e12),
         ("g_pr_fs", p.g_pr * 1e15), ("g_junction_fs", p.g_junction * 1e15),
@@ -244,8 +278,9 @@ def main():
         *[(f"supply_code{code:02d}_ua", current) for code, current in zip(SUPPLY_CODES, supply)],
         ("gain_db", figures["gain_db"]), ("f_low_hz", figures["f_low_hz"]), ("f_high_hz", figures["f_high_hz"]),
         ("noise_uvrms", figures["noise_uvrms"]), ("junction_uvrms", figures["junction_uvrms"]),
-        ("aliased_uvrms", figures["aliased_uvrms"]), ("supply_ua", figures["supply_ua"]),
-        ("transistor_noise_uvrms", transistor),
+        ("aliased_uvrms", figures["aliased_uvrms"]), ("adc_noise_uvrms", adc), ("supply_ua", figures["supply_ua"]),
+        ("transistor_noise_uvrms", transistor), ("transistor_aliased_uvrms", transistor_aliased),
+        ("transistor_adc_noise_uvrms", math.hypot(transistor, transistor_aliased)),
         ("noise_error_pct", 100 * abs(figures["noise_uvrms"] - transistor) / transistor),
     ]:
         print(f"{name} = {value:.6g}")

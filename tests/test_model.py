@@ -82,6 +82,24 @@ def test_noise_fit_recovers_floor_and_flicker():
     assert flicker == pytest.approx(7.5e-13, rel=1e-6)
 
 
+def test_noise_fit_takes_the_floor_where_the_density_is_flat():
+    # a flicker slope steeper than 1/f, as the ota's mirrors give, must not lift the floor
+    f = np.logspace(0, 5, 101)
+    density = 4.2e-15 + 2.0e-12 / f ** 1.3
+    floor, flicker = model.fit_noise(f, density)
+    assert floor == pytest.approx(4.2e-15, rel=0.02)
+    inside = (f >= 1) & (f <= 500)
+    band = np.sum((density[inside][1:] + density[inside][:-1]) * np.diff(f[inside])) / 2
+    fitted = floor + flicker / f[inside]
+    assert np.sum((fitted[1:] + fitted[:-1]) * np.diff(f[inside])) / 2 == pytest.approx(band, rel=1e-9)
+
+
+def test_noise_fit_needs_the_density_above_the_band():
+    f = np.logspace(0, np.log10(500), 40)
+    with pytest.raises(ModelError, match="above the band"):
+        model.fit_noise(f, 6.8e-15 + 7.5e-13 / f)
+
+
 def test_missing_parameter_fails():
     values = dict(BASE)
     del values["cf"]

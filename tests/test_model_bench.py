@@ -1,6 +1,10 @@
 import pytest
 
-from bioamp.model_bench import BenchError, spectrum, values
+import math
+
+import numpy as np
+
+from bioamp.model_bench import BenchError, folded_uvrms, spectrum, values
 
 
 def test_values_reads_each_name_once():
@@ -34,3 +38,24 @@ def test_missing_or_short_spectrum_fails(tmp_path):
     path.write_text("1 2e-7\n")
     with pytest.raises(BenchError):
         spectrum(path)
+
+
+def write_wide(path, f, output, gain):
+    rows = np.column_stack([f, output, f, output / gain])
+    np.savetxt(path, rows)
+
+
+def test_folded_noise_of_a_flat_density(tmp_path):
+    # 100 bands of 499 Hz each fold a flat output density in, referred back through the gain
+    f = np.logspace(0, np.log10(110e3), 700)
+    path = tmp_path / "wide_noise.txt"
+    write_wide(path, f, np.full_like(f, 5e-6), 100.0)
+    assert folded_uvrms(path) == pytest.approx(1e6 * 5e-6 * math.sqrt(100 * 499) / 100, rel=1e-6)
+
+
+def test_folded_noise_needs_the_last_image(tmp_path):
+    f = np.logspace(0, 5, 500)
+    path = tmp_path / "wide_noise.txt"
+    write_wide(path, f, np.full_like(f, 5e-6), 100.0)
+    with pytest.raises(BenchError, match="50th image"):
+        folded_uvrms(path)
