@@ -1,17 +1,19 @@
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSINGS_CORNERS := ss_198_0 ff_162_70 ss_162_70 ff_198_0 tt_0 tt_70 ss_lowrc ff_highrc
+CROSSINGS_JOBS ?= 2
+CROSSINGS_CORNERS := ss_198_0 ff_162_70 ss_162_70 ff_198_0 tt_0 tt_70 ss_lowrc ff_highrc ff_198_0_highrc ss_162_70_lowrc
 CROSSINGS_BENCHES := idd ota_ol pm_ota pm_fvf startup ac noise offset trim wake restore
 CROSSINGS_CODE_CORNERS := ss ff $(filter ss_% ff_%,$(CROSSINGS_CORNERS))
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=build/crossings/$(bench)/%.log)) \
 	$(CROSSINGS_CODE_CORNERS:%=build/crossings/ota_ol_codes/%.log)
 CROSSINGS_INPUTS := $(NETLISTS) spice/bioamp.spice $(wildcard benches/*) $(wildcard bioamp/*.py) \
-	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml build/layout/ota.mag
+	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml $(LAYOUTS)
 
 .PHONY: crossings crossings-runs
 
-# two runs at a time on one core each, and -k so that a miss does not stop the sweep
+# CROSSINGS_JOBS runs at a time (two unless set) on one core each, and -k so that a
+# miss does not stop the sweep
 crossings: netlist layout
-	$(MAKE) --no-print-directory -k -j 2 crossings-runs
+	$(MAKE) --no-print-directory -k -j $(CROSSINGS_JOBS) crossings-runs
 
 crossings-runs: $(CROSSINGS_LOGS)
 
