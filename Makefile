@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # the drawn blocks, placed from the kit's device generators in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN := ota
+DRAWN := ota fvf coupling bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
@@ -51,8 +51,11 @@ model-tt: netlist layout
 record: model-tt
 	$(PYTHON) -m bioamp.record $(MODEL_RUN)/model_parameters.json --plots doc/plots
 
-plots: build/layout/ota.gds model-tt
+plots: $(DRAWN:%=build/layout/%.gds) model-tt
 	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/layout.png
+	for cell in $(filter-out ota,$(DRAWN)); do \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 	$(PYTHON) -m bioamp.plots $(MODEL_RUN) --plots doc/plots
 
 # the generator stops and names every plot that is missing
@@ -77,9 +80,17 @@ recovery-long: netlist layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the macro's configuration, then every block's own, three at a time with their
+# reports kept whole
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+.PHONY: $(BLOCK_CONFIGS:signoff/%.toml=signoff-%)
+
 signoff: netlist layout
 	signoff run $(CONFIG)
-	signoff run signoff/ota.toml
+	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(BLOCK_CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: netlist layout
+	signoff run signoff/$*.toml
 
 test: netlist pytest signoff
 

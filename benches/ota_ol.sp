@@ -26,7 +26,7 @@ xota vdd_ota 0 inp inn ota_out tail vcn vcp ota
 
 * output load as in the macro: follower with the sampling capacitor, wires,
 * and Cf in series with Cin seen from ota_out
-xfvf vdd 0 ota_out out ifvf fvf
+xfvf vdd 0 ota_out out ifvf ifvf fvf
 xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 cw_ota_out ota_out 0 20f
 cw_out out 0 20f

@@ -15,7 +15,7 @@ xdetector vdd 0 ibias en en_b fast in vref rst ovl restore restore_b detector
 * ota tail held near its operating level
 vtail tail 0 1.2
 
-xfvf vdd 0 in out x fvf
+xfvf vdd 0 in out x gate fvf
 cw_ifvf x 0 10f
 cw_out out 0 20f
 
@@ -25,8 +25,8 @@ vsample_b sample_b 0 0
 vreset reset 0 0
 xadc out hold vdd 0 sample sample_b reset adc
 
-* probes across the opened metal link, x side to gate side
-vprobe xfvf.gate x dc 0 ac 1
+* probes across the loop's break, x side to gate side
+vprobe gate x dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 
 .control
@@ -39,15 +39,14 @@ ac lin 1 10 10
 let follower_gain = mag(v(out)/v(in))
 alter vin acmag=0
 
-* voltage injection, then current injection, with the link open
-alter @r.xfvf.rlink[resistance]=1e15
+* voltage injection, then current injection
 alter vprobe acmag=1
 ac dec 40 1 100meg
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1 100meg
 
-let voltage_ratio = -ac2.v(x)/ac2.v(xfvf.gate)
+let voltage_ratio = -ac2.v(x)/ac2.v(gate)
 let current_ratio = (1 + i(vprobe))/(-i(vprobe))
 let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_mag = mag(loop)

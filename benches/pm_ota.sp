@@ -8,9 +8,10 @@ vref vref 0 0.8
 * the blocks as the macro wires them, with the loop opened between the ota
 * output and the out pin of the coupling cell
 xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b_bias rst_bias restore restore_b bias
-xcoupling 0 elp eln vref inp inn rst en_b feedback coupling
+xcoupling vdd 0 elp eln vref inp inn rst en_b feedback cp cn coupling
+xwells 0 cp cn coupling_wells
 xota vdd 0 inp inn ota_out tail vcn vcp ota
-xfvf vdd 0 ota_out out ifvf fvf
+xfvf vdd 0 ota_out out ifvf ifvf fvf
 xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 
 * wire loads, the feedback wire on the coupling side of the break

@@ -20,9 +20,10 @@ vsense_detector vdd vdd_detector 0
 xbias vdd_bias 0 ibias en trim3 trim2 trim1 trim0 tail_bias vcn vcp ifvf_bias en_b rst restore restore_b bias
 vsense_tail tail_bias tail 0
 vsense_ifvf ifvf_bias ifvf 0
-xcoupling 0 elp eln vref inp inn rst en_b ota_out coupling
+xcoupling vdd 0 elp eln vref inp inn rst en_b ota_out cp cn coupling
+xwells 0 cp cn coupling_wells
 xota vdd_ota 0 inp inn ota_out tail vcn vcp ota
-xfvf vdd_fvf 0 ota_out out ifvf fvf
+xfvf vdd_fvf 0 ota_out out ifvf ifvf fvf
 xdetector vdd_detector 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 
 * wire loads

@@ -15,7 +15,7 @@ xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7 fast_on=0
 vtail tail 0 1.2
 
 * follower and detector on ota_out as in the macro, the detector on its own supply probe
-xfvf vdd 0 in out ifvf fvf
+xfvf vdd 0 in out ifvf ifvf fvf
 vsense_detector vdd vdd_detector 0
 xdetector vdd_detector 0 ibias en en_b fast in vref rst ovl restore restore_b detector
 cw_ota_out in 0 20f

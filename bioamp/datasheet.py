@@ -867,6 +867,13 @@ def sections(settings, config, rows, statuses):
                                 for row in estimates)
                  + ". The second applies to the sampled output, which the continuous .noise does not "
                  "show.")
+        adc, adc_transistors = row_named(rows, "model_adc_noise"), row_named(rows, "adc_noise")
+        if adc["figures"] and adc_transistors["figures"]:
+            text += (f" The ADC sees the in-band noise and the folded noise added in power, which the model "
+                     f"estimates at {span(all_figures(adc), adc['spec']['unit'])} over the corners "
+                     f"(model_adc_noise), beside "
+                     f"{span(all_figures(adc_transistors), adc_transistors['spec']['unit'])} from the "
+                     f"macro's .noise integrated over the same folded bands (adc_noise).")
     else:
         open_rows = [row["name"] for row in model_rows if row["pending"]]
         if open_rows:

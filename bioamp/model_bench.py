@@ -67,7 +67,8 @@ xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst restore 
 xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
 xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
 xota vdd 0 inp inn ota_held tail vcn vcp ota
-xcoupling 0 elp eln vref inp inn rst en_b ota_out coupling
+xcoupling vdd 0 elp eln vref inp inn rst en_b ota_out cp cn coupling
+xwells 0 cp cn coupling_wells
 vref vref 0 {VREF}
 velp elp 0 {VREF}
 veln eln 0 {VREF}
@@ -103,7 +104,7 @@ vdd vdd 0 {{vdd}}
 xbias vdd 0 ibias en trim3 trim2 trim1 trim0 tail vcn vcp ifvf en_b rst restore restore_b bias
 xpins ibias en trim3 trim2 trim1 trim0 fast ovl pins code=7
 xdetector vdd 0 ibias en en_b fast ota_out vref rst ovl restore restore_b detector
-xfvf vdd 0 ota_out out ifvf fvf
+xfvf vdd 0 ota_out out ifvf ifvf fvf
 vref vref 0 {VREF}
 vin ota_out 0 dc {VREF} ac 1
 vsample sample 0 {{vdd}}

@@ -36,6 +36,11 @@ Two estimates sit beside that figure and are not part of model_noise:
 - the noise that the 2 kS/s sampling folds into 1 Hz to 500 Hz, taken as the output noise in the
   bands k x 2 kHz plus or minus 1 Hz to 500 Hz for k up to 50, referred to the input.
 
+The noise that the ADC sees is the in-band figure and the folded one added in power (row
+model_adc_noise). The model bench checks the folded estimate against the transistors: it runs
+the macro's .noise from 1 Hz to 110 kHz and integrates the output density over the same bands,
+referred to the input by the gain at 100 Hz (rows aliased_noise and adc_noise).
+
 The supply current is a line through the currents at codes 0, 7 and 15.
 
 Parameters
@@ -47,8 +52,9 @@ parameter              bench (deck in the model bench's run folder)
 A0, gm, Cout           ota: the circuit of the ota_ol bench. A0 at 1 mHz, gm as the short-circuit current
                        at 10 Hz, Cout from the gain at 1 kHz (design note The model's upper corner fell
                        to half with the unity-gain capacitance)
-N0, K                  ota: the OTA's input-referred .noise from 1 Hz to 1 kHz, fitted from 1 Hz to 500 Hz
-                       with weights for relative error
+N0, K                  ota: the OTA's input-referred .noise from 1 Hz to 100 kHz. N0 is the mean density
+                       where it is flat above the band (within 10 % of its least value there), which
+                       sets the folded noise. K then gives the density's integral over 1 Hz to 500 Hz
 Cin, Cf, Cp, g, gj     coupling: the network with the OTA on its inputs at the operating point, each
                        terminal held at 0.8 V and inn driven at 1 Hz. The current into each terminal
                        gives its branch

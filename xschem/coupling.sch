@@ -15,16 +15,14 @@ w 0.42 um, l 0.6 um: the outer p+ junction sets g at ff 70 C
 (1.0 pS, f_low 0.88 Hz with a 180 fF cf), and a longer l only
 grows the well and slows recovery. below 0.5 um the channel
 leaks and f_low climbs past 3 Hz} 520 -720 0 0 0.2 0.2 {}
-T {well to substrate junction missing from the fet model.
-well 1.07 um x 2.43 um: strip of 2 l + 3 x 0.29 um
-plus 0.18 um enclosure each end, width w + 0.29 um
-butted tap + 0.18 um enclosure each side.
-keep the anode on vss: the model's rs of 9e-10 ohm turns
-into roundoff current when the anode sits off ground} 820 -560 0 0 0.2 0.2 {}
+T {cp and cn are ports for the wells' junctions to the substrate,
+which neither the fet model nor the extraction holds. the macro
+adds them as coupling_wells (spice/bioamp.spice), sized from the
+drawn well of 2.56 um x 2.61 um} 820 -560 0 0 0.2 0.2 {}
 T {cin: 100 units, top plates (c0) on inn} 40 -260 0 0 0.2 0.2 {}
 T {cf: one unit} 300 -260 0 0 0.2 0.2 {}
 T {pseudo-resistor as on the non-inverting side, wells on cn} 520 -320 0 0 0.2 0.2 {}
-T {well diode as above} 820 -160 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 40 -870 0 0 {name=p38 lab=vdd}
 C {devices/iopin.sym} 40 -840 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} 40 -810 0 0 {name=p2 lab=elp}
 C {devices/iopin.sym} 40 -780 0 0 {name=p3 lab=eln}
@@ -74,14 +72,6 @@ C {devices/lab_pin.sym} 580 -460 0 0 {name=p16 lab=vref}
 C {devices/lab_pin.sym} 620 -490 0 1 {name=p17 lab=vref}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=p18 lab=cp}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=p19 lab=cp}
-C {sky130_fd_pr/diode.sym} 860 -460 0 0 {name=Dwp
-model=model__parasitic__diode_pd2nw
-area=2.60
-perim=7.0
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 -490 0 0 {name=p20 lab=cp}
-C {devices/lab_pin.sym} 860 -430 0 0 {name=p21 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -160 0 0 {name=Cinn[99:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -190 0 0 {name=p22 lab=inn}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=p23 lab=eln}
@@ -124,14 +114,6 @@ C {devices/lab_pin.sym} 580 -60 0 0 {name=p30 lab=out}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=p31 lab=out}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=p32 lab=cn}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=p33 lab=cn}
-C {sky130_fd_pr/diode.sym} 860 -60 0 0 {name=Dwn
-model=model__parasitic__diode_pd2nw
-area=2.60
-perim=7.0
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 -90 0 0 {name=p34 lab=cn}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=p35 lab=vss}
 T {reset switches, lvt for 0.8 V passed from a 1.62 V gate at ss 0 C.
 body on vref in an isolated p-well over a deep n-well on vdd, which the
 model leaves out. a junction to the substrate would draw about 70 fA from
@@ -144,6 +126,8 @@ the ota stores its offset in unity gain} 1100 -220 0 0 0.2 0.2 {}
 T {s3: out to vref on en_b} 1100 -20 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 320 -810 0 0 {name=p36 lab=rst}
 C {devices/ipin.sym} 320 -780 0 0 {name=p37 lab=en_b}
+C {devices/iopin.sym} 180 -870 0 0 {name=p39 lab=cp}
+C {devices/iopin.sym} 320 -870 0 0 {name=p44 lab=cn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -540 0 0 {name=S1
 L=0.15
 W=0.42

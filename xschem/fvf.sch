@@ -16,8 +16,9 @@ T {m2: thick oxide for the 0.8 V of vgs at ff 70 C.
 only above vref + 0.46 V there (gain 0.98 up to vref + 0.36 V).
 x stays below 1.14 V at ss,
 0.3 V under the source's limit} 330 -310 0 0 0.2 0.2 {}
-T {metal link, the stability bench opens it
-to break the loop at the m2 gate} 330 -200 0 0 0.2 0.2 {}
+T {m2 gate is a port of its own, tied to ifvf
+by the macro, so the stability bench breaks
+the loop there} 330 -200 0 0 0.2 0.2 {}
 T {cc: 17 units of 10 um x 10 um (3.5 pF, 3.1 pF
 at low capacitance) sets the dominant pole at x,
 crossover near gm2 / (2 pi cc) = 120 kHz} 20 -130 0 0 0.2 0.2 {}
@@ -27,6 +28,7 @@ C {devices/iopin.sym} 40 -690 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -650 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 180 -720 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 180 -690 0 0 {name=p5 lab=ifvf}
+C {devices/ipin.sym} 180 -650 0 0 {name=p16 lab=gate}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -560 0 0 {name=M1
 L=4
 W=32
@@ -63,14 +65,6 @@ C {devices/lab_pin.sym} 220 -280 0 0 {name=p12 lab=gate}
 C {devices/lab_pin.sym} 260 -310 0 1 {name=p13 lab=out}
 C {devices/lab_pin.sym} 260 -250 0 1 {name=p14 lab=vss}
 C {devices/lab_pin.sym} 260 -280 0 1 {name=p15 lab=vss}
-C {sky130_fd_pr/res_generic_m1.sym} 240 -180 0 0 {name=Rlink
-W=0.5
-L=0.5
-model=res_generic_m1
-mult=1
-}
-C {devices/lab_pin.sym} 240 -210 0 0 {name=p16 lab=ifvf}
-C {devices/lab_pin.sym} 240 -150 0 0 {name=p17 lab=gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -200 0 0 {name=Cc[16:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -230 0 0 {name=p18 lab=ifvf}
 C {devices/lab_pin.sym} 60 -170 0 0 {name=p19 lab=vss}
