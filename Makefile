@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # the drawn blocks, placed from the kit's device generators in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN := ota fvf coupling bias
+DRAWN := ota fvf coupling bias detector
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
