@@ -329,17 +329,16 @@ set vdd_x [expr {$xl + 0.205}]
 via1 $vdd_x [expr {$ring_top - 0.2}]
 stub vdd $vdd_x [expr {$ring_top - 0.2}]
 
-# timer and power-on reset capacitors right of the array, CPOR between the
-# two plate stubs of CD
+# timer and power-on reset capacitors right of the array, side by side
 set cd_x 71.0
 set cd_y 8.4
 mim CD 14 14 $cd_x $cd_y
 plate delay [expr {$cd_x - 7.0}] [expr {$cd_y + 6.5}] 0.5
 plate vss [expr {$cd_x + 7.67}] [expr {$cd_y + 7.0}] 0.48
-set por_y 23.0
-mim CPOR 10 10 $cd_x $por_y
-plate en [expr {$cd_x - 4.5}] [expr {$por_y + 4.5}] 0.5
-plate rst [expr {$cd_x + 5.67}] [expr {$por_y + 5.0}] 0.48
+set por_x [expr {$cd_x + 17.0}]
+mim CPOR 14 14 $por_x $cd_y
+plate en [expr {$por_x - 7.0}] [expr {$cd_y + 6.5}] 0.5
+plate rst [expr {$por_x + 7.67}] [expr {$cd_y + 7.0}] 0.48
 
 # nmos row above the channel
 set rail_n [expr {$channel_y + $pitch * [llength $nets] + 0.2}]
