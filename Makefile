@@ -6,7 +6,7 @@ CELLS := bias ota coupling fvf detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/bioamp.toml
 
-.PHONY: all netlist schematics layout plots model-tt record datasheet sim trim recovery-long range-sweep test pytest signoff clean
+.PHONY: all netlist schematics layout pex plots model-tt record datasheet sim trim recovery-long range-sweep test pytest signoff clean
 
 all: netlist
 
@@ -36,6 +36,17 @@ build/layout/%.mag: layout/%.tcl xschem/sizes.json
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s $@ || { echo "no $*.mag, see build/layout/$*.log"; exit 1; }
 
+# the netlist that the macro's benches simulate: Magic's extraction, matched by
+# signoff against the schematic, without the dummies, whose terminals all sit on
+# one net and which only slow every bench
+PEX := $(DRAWN:%=build/pex/%.spice)
+
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.mag build/xschem/%.spice signoff/%.toml bioamp/pex.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m bioamp.pex build/extracted/$*.spice $@
+
 build/layout/%.gds: build/layout/%.mag layout/gds.tcl
 	cd build/layout && CELL=$* $(MAGIC) ../../layout/gds.tcl > $*_gds.log 2>&1
 	@test -s $@ || { echo "no $*.gds, see build/layout/$*_gds.log"; exit 1; }
@@ -45,7 +56,7 @@ MODEL_RUN := build/model/spec/model/tt
 RUN ?= build/signoff/bioamp
 OTA_RUN ?= build/signoff/ota
 
-model-tt: netlist layout
+model-tt: netlist layout pex
 	signoff sim $(CONFIG) model --corner tt --out build/model
 
 record: model-tt
@@ -62,19 +73,19 @@ plots: $(DRAWN:%=build/layout/%.gds) model-tt
 datasheet: plots
 	$(PYTHON) -m bioamp.datasheet --run $(RUN) --ota $(OTA_RUN) --out doc/datasheet.md
 
-# every macro bench simulates the drawn ota, so each needs the layout as well as the netlists
-sim: netlist layout
+# every macro bench simulates the drawn blocks, so each needs their netlists as extracted
+sim: netlist layout pex
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 
-trim: netlist layout
+trim: netlist layout pex
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
 # THD against tone amplitude at one corner, kept apart from the sign-off run's folder
-range-sweep: netlist layout
+range-sweep: netlist layout pex
 	signoff sim $(CONFIG) range --corner $(CORNER) --at amplitude=6,6.5,7,7.5,8 -j 3 --out build/range/$(CORNER)
 
 # the pseudo-resistors alone, fast restore off
-recovery-long: netlist layout
+recovery-long: netlist layout pex
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 0 --at fast_on=0 --at bound=120
 
 pytest:
@@ -85,7 +96,7 @@ pytest:
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: $(BLOCK_CONFIGS:signoff/%.toml=signoff-%)
 
-signoff: netlist layout
+signoff: netlist layout pex
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(BLOCK_CONFIGS:signoff/%.toml=signoff-%)
 

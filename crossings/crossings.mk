@@ -6,13 +6,13 @@ CROSSINGS_CODE_CORNERS := ss ff $(filter ss_% ff_%,$(CROSSINGS_CORNERS))
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=build/crossings/$(bench)/%.log)) \
 	$(CROSSINGS_CODE_CORNERS:%=build/crossings/ota_ol_codes/%.log)
 CROSSINGS_INPUTS := $(NETLISTS) spice/bioamp.spice $(wildcard benches/*) $(wildcard bioamp/*.py) \
-	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml $(LAYOUTS)
+	$(CROSSINGS_CONFIG) signoff/bioamp.toml signoff/bioamp.limits.toml $(LAYOUTS) $(PEX)
 
 .PHONY: crossings crossings-runs
 
 # CROSSINGS_JOBS runs at a time (two unless set) on one core each, and -k so that a
 # miss does not stop the sweep
-crossings: netlist layout
+crossings: netlist layout pex
 	$(MAKE) --no-print-directory -k -j $(CROSSINGS_JOBS) crossings-runs
 
 crossings-runs: $(CROSSINGS_LOGS)
