@@ -73,126 +73,211 @@ proc celldef {name} {
     return $def
 }
 
+# the generator's gate contact above a device's centre and its source and
+# drain strips either side
+proc contacts {type w l} {
+    switch -glob $type {
+        pfet* { return [list [expr {$w / 2.0 + 0.32}] [expr {$l / 2.0 + 0.145}]] }
+        default { return [list [expr {$w / 2.0 + 0.275}] [expr {$l / 2.0 + 0.145}]] }
+    }
+}
+
 load detector -silent
 box -1000um -1000um 1000um 1000um
 select area
 delete
 select clear
 
-# rows, bottom first, each a list of groups: the body net, then its devices.
-# A device is name, type, w, l, left net, gate net, right net; a MIM unit is
-# name, cap, w, l, top net, -, bottom net. Sources and drains are written
-# left and right as they lie, and equal nets on facing sides are strapped.
-# Groups on vss are nmos; any other body gets an n-well of its own.
+# rows, bottom first, each with its bottom line, the top of its tallest
+# device, the tracks of the channel above it and its groups. A group is its
+# body net, its left and right ends and its devices, each as name, type, w,
+# l, left net, gate net, right net and centre; a MIM unit gives its top net
+# on the left and its bottom net on the right. Equal nets on the facing sides
+# of neighbours in a group are strapped. Groups on vss are nmos, and any
+# other body gets an n-well of its own.
+#
+# The comparator outputs, the edge levels and ibias are nodes of a few
+# nanoamperes. Each channel takes the edge levels first, then vss, ibias and
+# vdd, and the outputs only after them, so no output lies beside its own edge
+# level. A MIM unit sits 1.2 um above its row's bottom line and 1.5 um from
+# its left neighbour (capm.11), and MHR2 keeps 2 um from the thin-oxide
+# devices for its thick-oxide marker.
 set rows {
     {
-        vss {
-            MDS0 nfet_01v8 0.5 20 vss dwell_bias dwell_4
-            MDS1 nfet_01v8 0.5 20 dwell_4 dwell_bias dwell_3
-            MDS2 nfet_01v8 0.5 20 dwell_3 dwell_bias dwell_2
-            MDS3 nfet_01v8 0.5 20 dwell_2 dwell_bias dwell_1
-            MDS4 nfet_01v8 0.5 20 dwell_1 dwell_bias dwell
-            MFB nfet_01v8 0.42 0.5 dwell armed dwell_feedback
-            MFS nfet_01v8 0.42 0.5 dwell_feedback outside dwell_limit
-            MFL nfet_01v8 0.42 2 dwell_limit dwell_bias vss
-            MAL nfet_01v8 0.42 2 vss dwell_bias armed
+        1 3.335
+        {
+            vss 3.935 armed 4.585 dwell 5.235 dwell_bias 5.885 outside 6.535
+        }
+        {
+            vss 2 123.87 {
+                MDS0 nfet_01v8 0.5 20 vss dwell_bias dwell_4 12.715 2.035
+                MDS1 nfet_01v8 0.5 20 dwell_4 dwell_bias dwell_3 34.645 2.035
+                MDS2 nfet_01v8 0.5 20 dwell_3 dwell_bias dwell_2 56.575 2.035
+                MDS3 nfet_01v8 0.5 20 dwell_2 dwell_bias dwell_1 78.505 2.035
+                MDS4 nfet_01v8 0.5 20 dwell_1 dwell_bias dwell 100.435 2.035
+                MFB nfet_01v8 0.42 0.5 dwell armed dwell_feedback 112.615 1.995
+                MFS nfet_01v8 0.42 0.5 dwell_feedback outside dwell_limit 115.045 1.995
+                MFL nfet_01v8 0.42 2 dwell_limit dwell_bias vss 118.225 1.995
+                MAL nfet_01v8 0.42 2 vss dwell_bias armed 122.155 1.995
+            }
         }
     }
     {
-        vdd {
-            MDP pfet_01v8 0.5 20 dwell_bias ibias vdd
-            MDR pfet_01v8 0.42 4 vdd outside dwell
-            MTP pfet_01v8 1 1 armed dwell vdd
-            MEL0 pfet_01v8 1 4 vdd ibias mel_2
-            MEL1 pfet_01v8 1 4 mel_2 ibias mel_1
-            MEL2 pfet_01v8 1 4 mel_1 ibias edge_low
-            MEH2 pfet_01v8 1 4 edge_high ibias meh_1
-            MEH1 pfet_01v8 1 4 meh_1 ibias meh_2
-            MEH0 pfet_01v8 1 4 meh_2 ibias vdd
-            MLT0 pfet_01v8 1 4 vdd ibias low_tail_2
-            MLT1 pfet_01v8 1 4 low_tail_2 ibias low_tail_1
-            MLT2 pfet_01v8 1 4 low_tail_1 ibias low_tail
+        7.435 18.27
+        {
+            edge_low 18.87 edge_high 19.52 vss 20.17 ibias 20.82 vdd 21.47 above 22.12
+            armed 22.77 below 23.42 below_b 24.07 dwell 24.72 dwell_bias 25.37 en_b 26.02
+            fast 26.67 inside_high 27.32 low_tail 27.97 outside 28.62 ovl 29.27 ovl_b 29.92
+            restore 30.57 restore_b 31.22 rst 31.87
         }
-        vss {
-            MDB nfet_01v8 9 2 dwell_bias dwell_bias vss
-            MAE nfet_01v8 0.42 0.5 vss en_b armed
-            MRGNA nfet_01v8 0.42 0.5 restore_b armed mrg_mid
-            MRGNB nfet_01v8 0.42 0.5 mrg_mid fast vss
-            MRIN nfet_01v8 0.42 0.5 vss restore_b restore
-            MOGNA nfet_01v8 0.42 0.5 ovl_b outside vss
-            MOGNB nfet_01v8 0.42 0.5 vss rst ovl_b
-            MOIN nfet_01v8 0.42 0.5 ovl ovl_b vss
-            MWCN nfet_01v8 0.42 0.5 vss below below_b
-            MWAN nfet_01v8 0.42 0.5 above inside_high vss
-        }
-    }
-    {
-        low_tail {
-            MLV0 pfet_01v8_lvt 8 2 low_vref_source vref vss
-            MLV1 pfet_01v8_lvt 8 2 vss vref low_vref_source
-            MLV2 pfet_01v8_lvt 8 2 low_vref_source vref vss
-            MLV3 pfet_01v8_lvt 8 2 vss vref low_vref_source
-            MLSV pfet_01v8_lvt 2 0.35 low_vref_source below_b low_tail
-            MLA0 pfet_01v8_lvt 1 2 low_tail in low_mirror
-            MLB0 pfet_01v8_lvt 1 2 low_edge_source edge_low vss
-            MLB1 pfet_01v8_lvt 1 2 low_edge_source edge_low vss
-            MLA1 pfet_01v8_lvt 1 2 low_tail in low_mirror
-            MLSB pfet_01v8_lvt 2 0.35 low_tail below low_edge_source
-        }
-        vss {
-            MLD nfet_01v8 1 4 low_mirror low_mirror vss
-            MLO nfet_01v8 2 4 vss low_mirror inside_low
-            MWBN nfet_01v8 0.42 0.5 below inside_low vss
-            MWONA nfet_01v8 0.42 0.5 outside inside_low mwo_mid
-            MWONB nfet_01v8 0.42 0.5 mwo_mid inside_high vss
-            CLO cap 5 5 inside_low - vss
-        }
-        vdd {
-            MLL2 pfet_01v8 1 4 inside_low ibias low_load_1
-            MLL1 pfet_01v8 1 4 low_load_1 ibias low_load_2
-            MLL0 pfet_01v8 1 4 low_load_2 ibias vdd
-            MLE pfet_01v8 1 0.5 vdd en inside_low
-            MWBP pfet_01v8 1 0.5 vdd inside_low below
-            MWOPA pfet_01v8 1 0.5 vdd inside_low outside
-            MWOPB pfet_01v8 1 0.5 outside inside_high vdd
-            MWAP pfet_01v8 1 0.5 vdd inside_high above
-            MWCP pfet_01v8 1 0.5 below_b below vdd
-            MRGPA pfet_01v8 1 0.5 vdd armed restore_b
-            MRGPB pfet_01v8 1 0.5 restore_b fast vdd
-            MRIP pfet_01v8 1 0.5 vdd restore_b restore
-            MOIP pfet_01v8 1 0.5 ovl ovl_b vdd
-            MOGPA pfet_01v8 1 0.5 vdd outside mog_mid
-            MOGPB pfet_01v8 1 0.5 mog_mid rst ovl_b
+        {
+            vdd 2 85.66 {
+                MDP pfet_01v8 0.5 20 dwell_bias ibias vdd 12.715 8.515
+                MDR pfet_01v8 0.42 4 vdd outside dwell 26.645 8.475
+                MTP pfet_01v8 1 1 armed dwell vdd 31.075 8.765
+                MEL0 pfet_01v8 1 4 vdd ibias mel_2 35.505 8.765
+                MEL1 pfet_01v8 1 4 mel_2 ibias mel_1 41.435 8.765
+                MEL2 pfet_01v8 1 4 mel_1 ibias edge_low 47.365 8.765
+                MEH2 pfet_01v8 1 4 edge_high ibias meh_1 53.295 8.765
+                MEH1 pfet_01v8 1 4 meh_1 ibias meh_2 59.225 8.765
+                MEH0 pfet_01v8 1 4 meh_2 ibias vdd 65.155 8.765
+                MLT0 pfet_01v8 1 4 vdd ibias low_tail_2 71.085 8.765
+                MLT1 pfet_01v8 1 4 low_tail_2 ibias low_tail_1 77.015 8.765
+                MLT2 pfet_01v8 1 4 low_tail_1 ibias low_tail 82.945 8.765
+            }
+            vss 88.16 113.46 {
+                MDB nfet_01v8 9 2 dwell_bias dwell_bias vss 89.875 12.72
+                MAE nfet_01v8 0.42 0.5 vss en_b armed 93.055 8.43
+                MRGNA nfet_01v8 0.42 0.5 restore_b armed mrg_mid 95.485 8.43
+                MRGNB nfet_01v8 0.42 0.5 mrg_mid fast vss 97.915 8.43
+                MRIN nfet_01v8 0.42 0.5 vss restore_b restore 100.345 8.43
+                MOGNA nfet_01v8 0.42 0.5 ovl_b outside vss 102.775 8.43
+                MOGNB nfet_01v8 0.42 0.5 vss rst ovl_b 105.205 8.43
+                MOIN nfet_01v8 0.42 0.5 ovl ovl_b vss 107.635 8.43
+                MWCN nfet_01v8 0.42 0.5 vss below below_b 110.065 8.43
+                MWAN nfet_01v8 0.42 0.5 above inside_high vss 112.495 8.43
+            }
         }
     }
     {
-        vss {
-            MHT nfet_01v8_lvt 0.55 4 vss edge_low high_tail
-            MHA0 nfet_01v8 1 2 high_tail in high_mirror
-            MHB0 nfet_01v8 1 2 high_edge_source edge_high vdd
-            MHB1 nfet_01v8 1 2 high_edge_source edge_high vdd
-            MHA1 nfet_01v8 1 2 high_tail in high_mirror
-            MHSB nfet_01v8_lvt 1 0.35 high_tail inside_high high_edge_source
-            MHSV nfet_01v8_lvt 1 0.35 high_tail above high_vref_source
-            MHV0 nfet_01v8 8 2 high_vref_source vref vdd
-            MHV1 nfet_01v8 8 2 vdd vref high_vref_source
-            MLR nfet_01v8_lvt 0.55 4 vss edge_low edge_low
+        32.77 42.695
+        {
+            edge_low 43.295 vss 43.945 ibias 44.595 vdd 45.245 inside_low 45.895 vref 46.545
+            in 47.195 above 47.845 armed 48.495 below 49.145 below_b 49.795 en 50.445
+            fast 51.095 inside_high 51.745 low_edge_source 52.395 low_mirror 53.045 low_tail 53.695 low_vref_source 54.345
+            outside 54.995 ovl 55.645 ovl_b 56.295 restore 56.945 restore_b 57.595 rst 58.245
         }
-        vdd {
-            MHD pfet_01v8_lvt 2 2 high_mirror high_mirror vdd
-            MHO pfet_01v8_lvt 4 2 vdd high_mirror outside_high
-            MWIP pfet_01v8 1 0.5 vdd outside_high inside_high
+        {
+            low_tail 2 53.5 {
+                MLV0 pfet_01v8_lvt 8 4 low_vref_source vref vss 4.715 37.6
+                MLV1 pfet_01v8_lvt 8 4 vss vref low_vref_source 10.645 37.6
+                MLV2 pfet_01v8_lvt 8 4 low_vref_source vref vss 16.575 37.6
+                MLV3 pfet_01v8_lvt 8 4 vss vref low_vref_source 22.505 37.6
+                MLSV pfet_01v8_lvt 2 0.35 low_vref_source below_b low_tail 26.61 34.6
+                MLA0 pfet_01v8_lvt 1 4 low_tail in low_mirror 30.715 34.1
+                MLB0 pfet_01v8_lvt 1 4 low_edge_source edge_low vss 36.645 34.1
+                MLB1 pfet_01v8_lvt 1 4 low_edge_source edge_low vss 42.575 34.1
+                MLA1 pfet_01v8_lvt 1 4 low_tail in low_mirror 48.505 34.1
+                MLSB pfet_01v8_lvt 2 0.35 low_tail below low_edge_source 52.61 34.6
+            }
+            vss 56 92.28 {
+                MLD nfet_01v8 2 8 low_mirror low_mirror vss 60.715 34.555
+                MLO nfet_01v8 4 8 vss low_mirror inside_low 70.645 35.555
+                MWBN nfet_01v8 0.42 0.5 below inside_low vss 76.825 33.765
+                MWONA nfet_01v8 0.42 0.5 outside inside_low mwo_mid 79.255 33.765
+                MWONB nfet_01v8 0.42 0.5 mwo_mid inside_high vss 81.685 33.765
+                CLO cap 5 5 inside_low - vss 87.58 36.67
+            }
+            vdd 94.78 141.23 {
+                MLL2 pfet_01v8 1 4 inside_low ibias low_load_1 97.495 34.1
+                MLL1 pfet_01v8 1 4 low_load_1 ibias low_load_2 103.425 34.1
+                MLL0 pfet_01v8 1 4 low_load_2 ibias vdd 109.355 34.1
+                MLE pfet_01v8 1 0.5 vdd en inside_low 113.535 34.1
+                MWBP pfet_01v8 1 0.5 vdd inside_low below 115.965 34.1
+                MWOPA pfet_01v8 1 0.5 vdd inside_low outside 118.395 34.1
+                MWOPB pfet_01v8 1 0.5 outside inside_high vdd 120.825 34.1
+                MWAP pfet_01v8 1 0.5 vdd inside_high above 123.255 34.1
+                MWCP pfet_01v8 1 0.5 below_b below vdd 125.685 34.1
+                MRGPA pfet_01v8 1 0.5 vdd armed restore_b 128.115 34.1
+                MRGPB pfet_01v8 1 0.5 restore_b fast vdd 130.545 34.1
+                MRIP pfet_01v8 1 0.5 vdd restore_b restore 132.975 34.1
+                MOIP pfet_01v8 1 0.5 ovl ovl_b vdd 135.405 34.1
+                MOGPA pfet_01v8 1 0.5 vdd outside mog_mid 137.835 34.1
+                MOGPB pfet_01v8 1 0.5 mog_mid rst ovl_b 140.265 34.1
+            }
         }
-        vss {
-            MHL nfet_01v8_lvt 0.55 4 vss edge_low outside_high
-            MHE nfet_01v8 0.42 0.5 outside_high en_b vss
-            MWIN nfet_01v8 0.42 0.5 vss outside_high inside_high
-            CHO cap 5 5 outside_high - vss
-            MHR1 nfet_01v8_lvt 1 4 edge_high edge_high edge_mid
-            MHR2 nfet_g5v0d10v5 0.42 10 edge_mid edge_mid vss
+    }
+    {
+        59.145 69.07
+        {
+            edge_low 69.67 edge_high 70.32 vdd 70.97 outside_high 71.62 vref 72.27 in 72.92
+            above 73.57 edge_mid 74.22 en_b 74.87 high_edge_source 75.52 high_mirror 76.17 high_tail 76.82
+            high_vref_source 77.47 inside_high 78.12 vss 78.77
+        }
+        {
+            vss 2 75.13 {
+                MHT nfet_01v8_lvt 1 10 vss edge_low high_tail 7.715 60.43
+                MHA0 nfet_01v8 1 4 high_tail in high_mirror 16.645 60.43
+                MHB0 nfet_01v8 1 4 high_edge_source edge_high vdd 22.575 60.43
+                MHB1 nfet_01v8 1 4 high_edge_source edge_high vdd 28.505 60.43
+                MHA1 nfet_01v8 1 4 high_tail in high_mirror 34.435 60.43
+                MHSB nfet_01v8_lvt 0.42 0.35 high_tail inside_high high_edge_source 38.54 60.14
+                MHSV nfet_01v8_lvt 0.42 0.35 high_tail above high_vref_source 40.82 60.14
+                MHV0 nfet_01v8 8 4 high_vref_source vref vdd 44.925 63.93
+                MHV1 nfet_01v8 8 4 vdd vref high_vref_source 50.855 63.93
+                MLR nfet_01v8_lvt 1 10 vss edge_low edge_low 59.785 60.43
+                CHT cap 5 5 high_tail - vss 70.43 63.045
+            }
+            vdd 77.63 91.42 {
+                MHD pfet_01v8_lvt 4 4 high_mirror high_mirror vdd 80.345 61.975
+                MHO pfet_01v8_lvt 8 4 vdd high_mirror outside_high 86.275 63.975
+                MWIP pfet_01v8 1 0.5 vdd outside_high inside_high 90.455 60.475
+            }
+            vss 93.92 139.4 {
+                MHL nfet_01v8_lvt 1 10 vss edge_low outside_high 99.635 60.43
+                MHE nfet_01v8 0.42 0.5 outside_high en_b vss 106.815 60.14
+                MWIN nfet_01v8 0.42 0.5 vss outside_high inside_high 109.245 60.14
+                CHO cap 5 5 outside_high - vss 115.14 63.045
+                MHR1 nfet_01v8_lvt 1 4 edge_high edge_high edge_mid 123.055 60.43
+                MHR2 nfet_g5v0d10v5 0.42 10 edge_mid edge_mid vss 133.585 60.32
+            }
         }
     }
 }
+
+# metal4 risers of the nets that meet more than one row. They keep 0.85 um
+# from each other and from the MIM units they pass, and 3.6 um from the
+# risers and rises of edge_low, edge_high and ibias, because a riser of the
+# logic 1 um from MHR1 put 5.7 fF between above and edge_high.
+set risers {
+    vss 93.55
+    dwell_bias 86.585
+    dwell 18.315
+    armed 113.485
+    outside 114.66
+    ibias 31.645
+    vdd 79.5
+    edge_low 3.93
+    edge_high 126.72
+    low_tail 46.895
+    en_b 81.935
+    restore_b 116.03
+    fast 116.93
+    restore 118.255
+    ovl_b 119.295
+    rst 122.735
+    ovl 120.825
+    below 80.93
+    below_b 78.455
+    above 76.89
+    inside_high 131.04
+    vref 32.235
+    in 33.475
+}
+
+# the dwell capacitor's left end and the bar under it, over the top channel
+set dwell_x0 2.0
+set bar_y 80.47
 
 # dwell capacitor from the size table, like the schematic
 package require json
@@ -208,255 +293,79 @@ set dwell_columns [expr {($dwell_units + $dwell_rows - 1) / $dwell_rows}]
 set ports {vdd vss ibias en en_b fast in vref rst ovl restore restore_b}
 set probes {dwell edge_low edge_high}
 
-# half width, half height, gate above centre, strip beside centre, and the
-# room a MIM unit's bottom plate needs on its right to leave on metal3
-proc shape {type w l} {
-    switch -glob $type {
-        cap { return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}] 0 0 1.27] }
-        nfet_g5v0d10v5 { return [list [expr {$l / 2.0 + 0.815}] [expr {$w / 2.0 + 0.965}] [expr {$w / 2.0 + 0.275}] [expr {$l / 2.0 + 0.145}] 0] }
-        nfet* { return [list [expr {$l / 2.0 + 0.715}] [expr {$w / 2.0 + 0.785}] [expr {$w / 2.0 + 0.275}] [expr {$l / 2.0 + 0.145}] 0] }
-        pfet* { return [list [expr {$l / 2.0 + 0.715}] [expr {$w / 2.0 + 0.83}] [expr {$w / 2.0 + 0.32}] [expr {$l / 2.0 + 0.145}] 0] }
-    }
-}
-
-set x_start 2.0
-set pitch 0.65
-set margin 0.6
-
-# placement, each row from its own y0 of zero until the channels below it
-# are known: bottoms on y0, groups 2.5 um apart
-set row_count [llength $rows]
-for {set r 0} {$r < $row_count} {incr r} {
-    set y0 0
-    set x $x_start
-    set devices {}
-    set bodies {}
-    set height 0
-    foreach {body list} [lindex $rows $r] {
-        if {$x > $x_start} { set x [expr {$x + 2.5}] }
-        set group_left $x
-        set previous ""
-        foreach {name type w l left gate right} $list {
-            lassign [shape $type $w $l] hx hy gy sd extra
-            set space [expr {$previous eq "" ? 0 : 0.5}]
-            if {$type eq "nfet_g5v0d10v5" || $previous eq "nfet_g5v0d10v5"} { set space 2.0 }
-            if {$type eq "cap"} { set space 1.5 }
-            # a MIM top plate keeps 1.34 um from the tracks below (capm.11)
-            set lift [expr {$type eq "cap" ? 1.2 : 0}]
-            set cx [expr {$x + $space + $hx}]
-            set cy [expr {$y0 + $hy + $lift}]
-            set x [expr {$cx + $hx + $extra}]
-            set height [expr {max($height, 2 * $hy + $lift)}]
-            lappend devices [list $name $type $w $l $left $gate $right $cx $cy $hx $hy $gy $sd $body]
-            set previous $type
-        }
-        lappend bodies [list $body $group_left $x]
-    }
-    set row_y0($r) $y0
-    set row_top($r) [expr {$y0 + $height + 0.265}]
-    set row_devices($r) $devices
-    set row_bodies($r) $bodies
-    set row_right($r) $x
-
-    # terminals: net, kind, x, y, and the side a source or drain jogs to;
-    # facing sources and drains of neighbours in a group share one
-    set terminals {}
-    set straps {}
-    set last ""
-    foreach device $devices {
-        lassign $device name type w l left gate right cx cy hx hy gy sd body
-        if {$type eq "cap"} {
-            lappend terminals [list $left top [expr {$cx - 0.73}] $cy]
-            lappend terminals [list $right bottom [expr {$cx + $hx + 0.82}] $cy]
-            set last ""
-            continue
-        }
-        set xl [expr {$cx - $sd}]
-        set xr [expr {$cx + $sd}]
-        if {$last ne "" && [lindex $last 0] eq $left && [lindex $last 3] eq $body} {
-            lappend straps [list [lindex $last 1] [lindex $last 2] $xl $cy]
-        } else {
-            lappend terminals [list $left side $xl $cy -0.3]
-        }
-        lappend terminals [list $gate gate $cx [expr {$cy + $gy}]]
-        lappend terminals [list $right side $xr $cy 0.3]
-        set last [list $right $xr $cy $body]
-    }
-    foreach item $bodies {
-        lassign $item body left
-        lappend terminals [list $body body [expr {$left - 0.7}] [expr {$y0 + 0.55}]]
-    }
-    set row_terminals($r) $terminals
-    set row_straps($r) $straps
-
-    set count [dict create]
-    foreach t $terminals { dict incr count [lindex $t 0] }
-    dict set row_count_of $r $count
-}
-
-# one track a net in the channel above each row, where the net leaves the
-# row, meets itself again or is a port
-set meets [dict create]
-for {set r 0} {$r < $row_count} {incr r} {
-    foreach net [dict keys [dict get $row_count_of $r]] { dict lappend meets $net $r }
-}
-for {set r 0} {$r < $row_count} {incr r} {
-    set count [dict get $row_count_of $r]
-    # The comparator outputs, their edge levels and ibias are slow,
-    # high-impedance nodes, so they lie between quiet tracks, apart from the
-    # logic and from each other. An output beside its own edge level kicks
-    # it back on every trip, and the high comparator chattered at ff.
-    set tracks {}
-    foreach net {edge_low edge_high vss ibias vdd inside_low outside_high vref in} {
-        if {[dict exists $count $net]} { lappend tracks $net }
-    }
-    foreach net [lsort [dict keys $count]] {
-        if {$net in $tracks} continue
-        if {[dict get $count $net] > 1 || [llength [dict get $meets $net]] > 1 || $net in $ports || $net in $probes} {
-            lappend tracks $net
-        }
-    }
-    # the top channel ends in vss, which the dwell array drops to
-    if {$r == $row_count - 1} {
-        set tracks [lsearch -all -inline -not $tracks vss]
-        lappend tracks vss
-    }
-    set row_tracks($r) $tracks
-}
-
-# rows moved up over the channels below them
-set shift 1.0
-for {set r 0} {$r < $row_count} {incr r} {
-    if {$r > 0} { set shift [expr {$channel_top([expr {$r - 1}]) + 0.3}] }
-    set row_y0($r) [expr {$row_y0($r) + $shift}]
-    set row_top($r) [expr {$row_top($r) + $shift}]
-    set devices {}
-    foreach device $row_devices($r) {
-        lset device 8 [expr {[lindex $device 8] + $shift}]
-        lappend devices $device
-    }
-    set row_devices($r) $devices
-    set terminals {}
-    foreach t $row_terminals($r) {
-        lset t 3 [expr {[lindex $t 3] + $shift}]
-        lappend terminals $t
-    }
-    set row_terminals($r) $terminals
-    set straps {}
-    foreach s $row_straps($r) {
-        lset s 1 [expr {[lindex $s 1] + $shift}]
-        lset s 3 [expr {[lindex $s 3] + $shift}]
-        lappend straps $s
-    }
-    set row_straps($r) $straps
-    set track_y [dict create]
-    set k 0
-    foreach net $row_tracks($r) {
-        dict set track_y $net [expr {$row_top($r) + $margin + $k * $pitch}]
-        incr k
-    }
-    set row_track_y($r) $track_y
-    set channel_top($r) [expr {$row_top($r) + $margin + max($k - 1, 0) * $pitch + $margin}]
-}
-
-# where each terminal's metal leaves for its track
-proc exit_x {t} {
-    lassign $t net what x y jog
-    if {$what eq "side"} { return [expr {$x + $jog}] }
-    return $x
-}
-
-# risers: one metal4 vertical a net that meets more than one row, at the
-# mean place of its terminals, moved aside from risers already placed and
-# from the MIM units of the rows it crosses. The edge levels and ibias keep
-# 3.6 um from any other riser, and so do their terminals' rises, for the
-# same reason as their tracks: a riser of the logic passing 1 um from MHR1
-# put 5.7 fF between above and edge_high. dwell rises on to the bar under
-# its capacitor.
-set quiet {edge_low edge_high ibias}
-set top_row [expr {$row_count - 1}]
-set bar_y [expr {$channel_top($top_row) + 1.1}]
-set riser_x [dict create]
-set taken {}
-for {set r 0} {$r < $row_count} {incr r} {
-    foreach t $row_terminals($r) {
-        set net [lindex $t 0]
-        if {$net in $quiet} {
-            set x [exit_x $t]
-            lappend taken [list $x $x [expr {[lindex $t 3] - 1.0}] [dict get $row_track_y($r) $net] $net]
-        }
-    }
-    foreach device $row_devices($r) {
-        lassign $device name type w l left gate right cx cy hx hy
-        if {$type eq "cap"} {
-            lappend taken [list [expr {$cx - $hx - 0.9}] [expr {$cx + $hx + 0.9}] [expr {$cy - $hy - 0.5}] $channel_top($r) $name]
-        }
-    }
-}
-dict for {net list} $meets {
-    if {[llength $list] < 2} continue
-    set xs {}
+# risers, each from the lowest track of its net to the highest; dwell goes
+# on up to the bar under its capacitor
+foreach {net x} $risers {
     set ys {}
-    foreach r $list {
-        foreach t $row_terminals($r) {
-            if {[lindex $t 0] eq $net} { lappend xs [exit_x $t] }
-        }
-        lappend ys [dict get $row_track_y($r) $net]
+    foreach row $rows {
+        set tracks [lindex $row 2]
+        if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
     }
-    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     set ylo [tcl::mathfunc::min {*}$ys]
     set yhi [tcl::mathfunc::max {*}$ys]
     if {$net eq "dwell"} { set yhi $bar_y }
-    for {set step 0} {$step < 400} {incr step} {
-        set x [expr {$mean + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.9}]
-        set free 1
-        foreach item $taken {
-            lassign $item a b c d other
-            set gap [expr {$net in $quiet || $other in $quiet ? 3.6 : 0.85}]
-            if {$x > $a - $gap && $x < $b + $gap && $yhi > $c - 0.5 && $ylo < $d + 0.5} { set free 0 }
-        }
-        if {$free && $x > 0.5} break
-    }
-    set x [on_grid $x]
-    dict set riser_x $net $x
-    lappend taken [list $x $x $ylo $yhi $net]
     wire metal4 0.4 $x $ylo $x $yhi
 }
 
-# devices, straps, and every terminal up to its track
-for {set r 0} {$r < $row_count} {incr r} {
-    set y0 $row_y0($r)
-    set track_y $row_track_y($r)
-    foreach device $row_devices($r) {
-        lassign $device name type w l left gate right cx cy hx hy gy
-        if {$type eq "cap"} {
-            device $name cap_mim_m3_1 $cx $cy w $w l $l nx 1 ny 1
-            continue
+# devices, straps, and every terminal up to its track: a source or drain
+# jogs 0.3 um outwards on metal2, a gate rises from its contact, and a body
+# from the left end of its group
+set r 0
+foreach row $rows {
+    lassign $row y0 top tracks groups
+    set terminals {}
+    foreach {body left right list} $groups {
+        set last ""
+        foreach {name type w l net_left gate net_right x y} $list {
+            if {$type eq "cap"} {
+                device $name cap_mim_m3_1 $x $y w $w l $l nx 1 ny 1
+                lappend terminals [list $net_left top [expr {$x - 0.73}] $y]
+                lappend terminals [list $net_right bottom [expr {$x + $w / 2.0 + 1.75}] $y]
+                set last ""
+                continue
+            }
+            device $name $type $x $y w $w l $l nf 1 guard 1
+            lassign [contacts $type $w $l] gy sd
+            # the lower gate contact of a 0.35 um gate is under metal1's minimum area
+            if {$l < 0.5} { pad metal1 $x [expr {$y - $gy}] 0.18 0.13 }
+            set xl [expr {$x - $sd}]
+            set xr [expr {$x + $sd}]
+            if {$last ne "" && [lindex $last 0] eq $net_left} {
+                lassign $last net xa ya
+                set xm [expr {($xa + $xl) / 2}]
+                wire metal2 0.26 $xa $ya $xm $ya
+                wire metal2 0.26 $xm $ya $xm $y
+                wire metal2 0.26 $xm $y $xl $y
+                via1 $xa $ya v
+                via1 $xl $y v
+            } else {
+                lappend terminals [list $net_left side $xl $y -0.3]
+            }
+            lappend terminals [list $gate gate $x [expr {$y + $gy}]]
+            lappend terminals [list $net_right side $xr $y 0.3]
+            set last [list $net_right $xr $y]
         }
-        device $name $type $cx $cy w $w l $l nf 1 guard 1
-        # the lower gate contact of a 0.35 um gate is under metal1's minimum area
-        if {$l < 0.5} { pad metal1 $cx [expr {$cy - $gy}] 0.18 0.13 }
+        lappend terminals [list $body body [expr {$left - 0.7}] [expr {$y0 + 0.55}]]
+
+        # li along the bottom of every ring, and an n-well over each pmos group
+        wire locali 0.17 [expr {$left - 0.9}] $y0 $right $y0
+        if {$body ne "vss"} {
+            rect nwell [expr {$left - 0.265}] [expr {$y0 - 0.265}] [expr {$right + 0.265}] $top
+        }
     }
-    foreach strap $row_straps($r) {
-        lassign $strap xa ya xb yb
-        set xm [expr {($xa + $xb) / 2}]
-        wire metal2 0.26 $xa $ya $xm $ya
-        wire metal2 0.26 $xm $ya $xm $yb
-        wire metal2 0.26 $xm $yb $xb $yb
-        via1 $xa $ya v
-        via1 $xb $yb v
-    }
+
     set spans [dict create]
-    foreach t $row_terminals($r) {
+    foreach t $terminals {
         lassign $t net what x y jog
-        if {![dict exists $track_y $net]} {
+        if {![dict exists $tracks $net]} {
             if {$what eq "side"} { via1 $x $y v }
             continue
         }
-        set yt [dict get $track_y $net]
-        set xj [exit_x $t]
+        set yt [dict get $tracks $net]
+        set xj $x
         switch $what {
             side {
+                set xj [expr {$x + $jog}]
                 via1 $x $y v
                 wire metal2 0.26 $x $y $xj $y
                 wire metal2 0.26 $xj $y $xj $yt
@@ -489,28 +398,21 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         dict lappend spans $net $xj
     }
-
-    # bodies: li along the bottom of every ring, and an n-well over each
-    # pmos group
-    foreach item $row_bodies($r) {
-        lassign $item body left right
-        wire locali 0.17 [expr {$left - 0.9}] $y0 $right $y0
-        if {$body ne "vss"} {
-            rect nwell [expr {$left - 0.265}] [expr {$y0 - 0.265}] [expr {$right + 0.265}] $row_top($r)
-        }
-    }
     set row_spans($r) $spans
+    incr r
 }
+set top_row [expr {$r - 1}]
+set top_tracks [lindex $rows end 2]
 
 # dwell capacitor over the top channel. Bottom plates are joined on metal3
-# across every gap and drop on metal2 to the vss track; top plates are
+# across every gap and drop on metal2 to the vdd track; top plates are
 # joined on metal4 down each column and along a bar under the array, which
 # the dwell riser meets.
 set half_x [expr {$dwell_w / 2.0 + 0.93}]
 set half_y [expr {$dwell_l / 2.0 + 0.2}]
 set pitch_x [expr {2 * $half_x + 1.2}]
 set pitch_y [expr {2 * $half_y + 1.2}]
-set x_array0 [expr {$x_start + $half_x}]
+set x_array0 [expr {$dwell_x0 + $half_x}]
 set y_array0 [expr {$bar_y + 0.7 + $half_y}]
 set unit 0
 for {set r 0} {$r < $dwell_rows} {incr r} {
@@ -537,24 +439,25 @@ for {set r 0} {$r < $dwell_rows} {incr r} {
         incr unit
     }
 }
-set dwell_x [dict get $riser_x dwell]
+set dwell_x [dict get $risers dwell]
 set bar_end [expr {$x_array0 + ($dwell_columns - 1) * $pitch_x - 0.73}]
 wire metal4 0.6 [expr {min($dwell_x, $x_array0 - 0.73)}] $bar_y [expr {max($dwell_x, $bar_end)}] $bar_y
-set vss_x [expr {$x_array0 + 2.5}]
+set plate_x [expr {$x_array0 + 2.5}]
 set via_y [expr {$y_array0 - $half_y - 1.1}]
-rect metal3 [expr {$vss_x - 0.4}] [expr {$via_y - 0.3}] [expr {$vss_x + 0.4}] [expr {$y_array0 - $half_y + 0.1}]
-via2 $vss_x $via_y
-set yt [dict get $row_track_y($top_row) vss]
-wire metal2 0.26 $vss_x $via_y $vss_x $yt
-via2 $vss_x $yt
-dict lappend row_spans($top_row) vss $vss_x
+rect metal3 [expr {$plate_x - 0.4}] [expr {$via_y - 0.3}] [expr {$plate_x + 0.4}] [expr {$y_array0 - $half_y + 0.1}]
+via2 $plate_x $via_y
+set yt [dict get $top_tracks vdd]
+wire metal2 0.26 $plate_x $via_y $plate_x $yt
+via2 $plate_x $yt
+dict lappend row_spans($top_row) vdd $plate_x
 
 # tracks, with a via up to the riser where the net has one
-for {set r 0} {$r < $row_count} {incr r} {
-    dict for {net y} $row_track_y($r) {
+set r 0
+foreach row $rows {
+    dict for {net y} [lindex $row 2] {
         set xs [dict get $row_spans($r) $net]
-        if {[dict exists $riser_x $net]} {
-            set xr [dict get $riser_x $net]
+        if {[dict exists $risers $net]} {
+            set xr [dict get $risers $net]
             lappend xs $xr
             via3 $xr $y
         }
@@ -574,6 +477,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         if {![info exists label_at($net)]} { set label_at($net) [list $at $y] }
     }
+    incr r
 }
 
 # ports and probed nets, labelled at the left end of their lowest track

@@ -212,9 +212,11 @@ def detector():
               f"{n} bias units in series, about 8 nA" if x == 100 else None)
     s.mos(100, 0, "nfet_01v8_lvt", "MLR", p["low_replica_w"], p["low_replica_l"],
           dict(D="edge_low", G="edge_low", S="vss", B="vss"),
-          "low edge: lvt like the follower's m1, at about 8 times its current density,\\n"
-          "so it sits 35 mV to 60 mV above the follower's low clip (m1's vgs)\\n"
-          "and below vref - 0.3 V at every corner. Also the nmos bias line")
+          "low edge: lvt like the follower's m1, at about 11 times its current density,\\n"
+          "so it sits 30 mV to 45 mV above the follower's low clip (m1's vgs)\\n"
+          "and below vref - 0.3 V at every corner. Also the nmos bias line.\\n"
+          "1 um / 10 um: at 0.55 um / 4 um its threshold spread 3.7 mV\\n"
+          "and the low edge sat 14 mV from the clip at ff")
     s.mos(900, 0, "nfet_01v8_lvt", "MHR1", p["high_lvt_w"], p["high_lvt_l"],
           dict(D="edge_high", G="edge_high", S="edge_mid", B="vss"),
           "high edge: m1 and m2 of the follower stacked, each at a lower\\n"
@@ -230,7 +232,8 @@ def detector():
     s.mos(1700, 0, "pfet_01v8_lvt", "MLA", p["pair_w"], p["pair_l"], dict(D="low_mirror", G="in", S="low_tail", B="low_tail"),
           "pair on ota_out and the low edge, gates only.\nonly the ota_out side is mirrored, the edge side\n"
           "returns to vss, so nothing switches while ota_out is inside.\\n"
-          "pair and switches share one n-well on low_tail: on vdd,\\nthe switches would drop 0.1 V at ff")
+          "pair and switches share one n-well on low_tail: on vdd,\\nthe switches would drop 0.1 V at ff.\\n"
+          "4 um long: at 2 um the lvt pair's offset was the largest part\\nof the low edge's spread over mismatch")
     s.mos(2100, 0, "pfet_01v8_lvt", "MLB", p["pair_w"], p["pair_l"], dict(D="vss", G="edge_low", S="low_edge_source", B="low_tail"))
     s.mos(2100, 150, "pfet_01v8_lvt", "MLSB", p["switch_w"], p["switch_l"], dict(D="low_edge_source", G="below", S="low_tail", B="low_tail"),
           "edge side while inside. lvt switches, because\\nlow_tail sits only 0.6 V above vss at ff")
@@ -241,7 +244,8 @@ def detector():
           "inside the window but leave far from vref")
     s.mos(2500, 150, "pfet_01v8_lvt", "MLSV", p["switch_w"], p["switch_l"], dict(D="low_vref_source", G="below_b", S="low_tail", B="low_tail"),
           "both switches from the gates, so the change of side is regenerative")
-    s.mos(1700, 300, "nfet_01v8", "MLD", p["mirror_w"], p["mirror_l"], dict(D="low_mirror", G="low_mirror", S="vss", B="vss"))
+    s.mos(1700, 300, "nfet_01v8", "MLD", p["mirror_w"], p["mirror_l"], dict(D="low_mirror", G="low_mirror", S="vss", B="vss"),
+          "2 um / 8 um, four times the area of 1 um / 4 um,\\nwhich halves the mirror's part of the low edge's spread")
     s.mos(2100, 300, "nfet_01v8", "MLO", 2 * p["mirror_w"], p["mirror_l"],
           dict(D="inside_low", G="low_mirror", S="vss", B="vss"),
           "twice MLD against a load equal to the tail,\nso it trips with the pair balanced")
@@ -260,19 +264,25 @@ def detector():
     s.mos(2900, 0, "nfet_01v8", "MHA", p["pair_w"], p["pair_l"], dict(D="high_mirror", G="in", S="high_tail", B="vss"),
           "pair on ota_out and the high edge, edge side to vdd")
     s.mos(3300, 0, "nfet_01v8", "MHB", p["pair_w"], p["pair_l"], dict(D="vdd", G="edge_high", S="high_edge_source", B="vss"))
-    s.mos(3300, 150, "nfet_01v8_lvt", "MHSB", p["switch_w"] / 2, p["switch_l"], dict(D="high_edge_source", G="inside_high", S="high_tail", B="vss"),
-          "edge side while inside")
+    s.mos(3300, 150, "nfet_01v8_lvt", "MHSB", p["high_switch_w"], p["switch_l"], dict(D="high_edge_source", G="inside_high", S="high_tail", B="vss"),
+          "edge side while inside. Both switches are 0.42 um wide: their\\n"
+          "gates swing the whole supply as the pair changes side, and\\n"
+          "at 1 um above kicked high_tail up by 60 mV to 130 mV")
     s.mos(3700, 0, "nfet_01v8", "MHV", p["release_ratio_high"] * p["pair_w"], p["pair_l"], dict(D="vdd", G="vref", S="high_vref_source", B="vss"),
           "hysteresis as MLV, lets go about 0.1 V above vref")
-    s.mos(3700, 150, "nfet_01v8_lvt", "MHSV", p["switch_w"] / 2, p["switch_l"], dict(D="high_vref_source", G="above", S="high_tail", B="vss"))
+    s.mos(3700, 150, "nfet_01v8_lvt", "MHSV", p["high_switch_w"], p["switch_l"], dict(D="high_vref_source", G="above", S="high_tail", B="vss"))
     s.mos(2900, -300, "pfet_01v8_lvt", "MHD", p["high_mirror_w"], p["high_mirror_l"],
           dict(D="high_mirror", G="high_mirror", S="vdd", B="vdd"),
-          "lvt, so the pair keeps 0.3 V of drain to source\nwith the high edge at 1.46 V at ss")
+          "lvt, so the pair keeps 0.3 V of drain to source\nwith the high edge at 1.46 V at ss.\\n"
+          "4 um / 4 um: the lvt pfet has the largest threshold mismatch here, and at\\n2 um / 2 um this mirror set most of the high edge's spread")
     s.mos(3300, -300, "pfet_01v8_lvt", "MHO", 2 * p["high_mirror_w"], p["high_mirror_l"],
           dict(D="outside_high", G="high_mirror", S="vdd", B="vdd"), "twice MHD, as MLO")
     s.mos(3300, 300, "nfet_01v8_lvt", "MHL", p["low_replica_w"], p["low_replica_l"],
           dict(D="outside_high", G="edge_low", S="vss", B="vss"), "load, a copy of the tail")
     s.cap(4100, 600, "CHO", p["hold_cap_w"], p["hold_cap_l"], "outside_high", "vss", "as CLO")
+    s.cap(3300, 600, "CHT", p["hold_cap_w"], p["hold_cap_l"], "high_tail", "vss",
+          "about 50 fF: with outside_high at the inverter threshold, the\\n"
+          "kick of above into high_tail cut MHA's current and undid the trip")
     s.mos(3700, 450, "nfet_01v8", "MHE", p["gate_wn"], p["gate_l"], dict(D="outside_high", G="en_b", S="vss", B="vss"),
           "holds outside_high low while en is low")
 
@@ -296,8 +306,9 @@ def detector():
           f"dwell sink, {ns} in series, 1/330 of MDB, about 12 pA.\\n"
           "against about 0.1 pA of junction and off current on dwell at ff 70 C")
     nd = p["dwell_units"]
-    s.cap(6100, 0, f"CDW[{nd-1}:0]", p["dwell_cap_w"], p["dwell_cap_l"], "dwell", "vss",
-          f"{nd} units, about 4 pF: about 150 ms from vdd to the trip,\\nlonger than the widest qrs")
+    s.cap(6100, 0, f"CDW[{nd-1}:0]", p["dwell_cap_w"], p["dwell_cap_l"], "dwell", "vdd",
+          f"{nd} units, about 4 pF: about 150 ms from vdd to the trip,\\nlonger than the widest qrs.\\n"
+          "Returned to vdd, so dwell rises with the supply and the detector\\npowers up disarmed, and MTP sees no supply step")
     s.mos(5700, -300, "pfet_01v8", "MDR", p["dwell_reset_w"], p["dwell_reset_l"], dict(D="dwell", G="outside", S="vdd", B="vdd"),
           "holds dwell at vdd while ota_out is inside,\\nso the dwell starts again on every return.\\n"
           "long, for a low off current at ff 70 C")

@@ -16,5 +16,6 @@ hysteresis switch, and edge_high: the riser of above passed 1 um from the gate a
 MHR1. With that one capacitor tripled in the extracted ff deck, the comparator chattered again.
 
 Risers now keep 3.6 um from the rises of those three nets as well. The largest coupling of a
-switching net to an edge level is then 1.0 fF (outside_high to edge_high), and the window row is
-met at every corner.
+switching net to an edge level was then 1.0 fF (outside_high to edge_high), and the window row
+was met at every corner. With the longer pairs and mirrors of detector_edge_spread.rst it is
+1.6 fF, and the row is met in every mismatch sample.

@@ -21,4 +21,5 @@ their body on vdd; with their source at 0.62 V at ff they dropped 0.1 V and move
 The switch gates first followed the comparator outputs themselves, which made a negative loop
 that parked inside_low at 0.66 V; both switches are now driven from gates. The kick of the
 switches through the pair then made the gate chain ring at the threshold, so inside_low and
-outside_high each carry about 50 fF.
+outside_high each carry about 50 fF. The high comparator's tail carries another 50 fF
+(detector_switch_kick.rst).

@@ -6,11 +6,13 @@ follower's flat point. A device voltage on a gate tied to vref spreads more than
 the corners, so the edges are replicas of the follower's own limits, referred to vss as the
 limits are, and vref carries only the gates of the hysteresis devices.
 
-The low edge is an lvt diode of 0.55 um / 4 um at about 9.5 nA, denser than M1 by about eight
-times, so it sits 35 mV to 60 mV above M1's VGS, where out reaches vss. The high edge stacks an
+The low edge is an lvt diode of 1 um / 10 um at about 9.5 nA, denser than M1 by about eleven
+times, so it sits 30 mV to 45 mV above M1's VGS, where out reaches vss. The high edge stacks an
 lvt diode of 1 um / 4 um on a thick-oxide diode of 0.42 um / 10 um at the same current, which
-tracks VGS1 + VGS2. A 0.42 um lvt replica put the low edge 20 mV from the in-range output at ss
-(vref - 0.320 V), and 0.84 um put it 18 mV from the flat point at ff, so 0.55 um was kept.
+tracks VGS1 + VGS2. The first replica was 0.55 um / 4 um, because a 0.42 um one put the low edge
+20 mV from the in-range output at ss (vref - 0.320 V), and 0.84 um put it 18 mV from the flat
+point at ff. Its mismatch later took the low edge past the clip in some samples, and
+detector_edge_spread.rst gives the present sizes of the replica, the pairs and the mirrors.
 
 Each comparator trips with its pair balanced: the mirror output is twice the diode against a
 load equal to the tail. A load of a single long device (0.5 um / 20 um) carried about 8 nA of a
@@ -42,7 +44,6 @@ far from vref):
      - 4.3
 
 The least margin at ff is the low edge against the follower's flat point. The edges' spread over
-the samples (sigma about 8 mV low and 17 mV high) comes from the pair (lvt pfet, 4 um2), the
-replica diodes and the mirrors, and the high edge is wider because the thick-oxide replica and
-the follower's M2 do not match each other. The detector draws 44.8 nA at tt with ota_out at vref
+the samples (sigma about 8 mV low and 17 mV high) came from the pair (lvt pfet, 4 um2), the
+replica diodes and the mirrors, and the high edge was wider because of its lvt pfet mirror. The detector draws 44.8 nA at tt with ota_out at vref
 (42.1 nA to 50.4 nA over the corners and samples).
