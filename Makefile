@@ -54,7 +54,7 @@ build/layout/%.gds: build/layout/%.mag layout/gds.tcl
 # the model bench at tt, the source of the records and of the datasheet's curves
 MODEL_RUN := build/model/spec/model/tt
 RUN ?= build/signoff/bioamp
-OTA_RUN ?= build/signoff/ota
+CELL_RUNS ?= build/signoff
 
 model-tt: netlist layout pex
 	signoff sim $(CONFIG) model --corner tt --out build/model
@@ -69,9 +69,10 @@ plots: $(DRAWN:%=build/layout/%.gds) model-tt
 	done
 	$(PYTHON) -m bioamp.plots $(MODEL_RUN) --plots doc/plots
 
-# the generator stops and names every plot that is missing
+# the generator stops and names every plot that is missing. CELL_RUNS holds the run
+# of every drawn cell alone, each in a folder named after the cell.
 datasheet: plots
-	$(PYTHON) -m bioamp.datasheet --run $(RUN) --ota $(OTA_RUN) --out doc/datasheet.md
+	$(PYTHON) -m bioamp.datasheet --run $(RUN) --cells $(CELL_RUNS) --out doc/datasheet.md
 
 # every macro bench simulates the drawn blocks, so each needs their netlists as extracted
 sim: netlist layout pex
@@ -100,8 +101,11 @@ signoff: netlist layout pex
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory -k -j 3 --output-sync=target $(BLOCK_CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%: netlist layout
-	signoff run signoff/$*.toml
+# a static pattern, because make looks up no implicit rule for a phony target.
+# MAKEFLAGS is cleared so that the faults' own make commands do not inherit -j
+# and build a netlist before its schematic is drawn.
+$(BLOCK_CONFIGS:signoff/%.toml=signoff-%): signoff-%: netlist layout
+	MAKEFLAGS= signoff run signoff/$*.toml
 
 test: netlist pytest signoff
 
