@@ -32,15 +32,15 @@ PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 CURVES = (
     ("gain.png", "Gain and phase from the electrode pair to out against frequency at tt, from the model "
      "with the parameters of the model bench (make plots)."),
-    ("noise.png", "Input-referred noise density at tt: the transistors' (extracted ota, schematic bias, "
-     "coupling and follower) and the model's fit (make plots)."),
+    ("noise.png", "Input-referred noise density at tt: the transistors' ({transistors}) and the "
+     "model's fit (make plots)."),
     ("supply.png", "Supply current against the trim code at tt: the transistors at codes 0, 7 and 15 and "
      "the model's line (make plots)."),
     ("record_noise.png", "The model's 10 s record of the input-referred noise at tt, with the model's "
      "density over it (make record)."),
     ("record_tone.png", "The model's 10 s record of a 2 mVpp 40 Hz tone at out at tt (make record)."),
 )
-LAYOUT_CAPTION = "The drawn ota, plotted from its GDS."
+LAYOUT_CAPTION = "The drawn cell {cell}, plotted from its GDS ({area} um2)."
 
 PINS = (
     ("vdd", "power", "in", "see Operating conditions", "Supply."),
@@ -111,19 +111,50 @@ def load_config(path):
     if duplicates:
         raise DatasheetError(f"{path} defines the rows {', '.join(duplicates)} more than once")
 
-    library = config.get("library", {})
-    cells = list(library.get("cells", []))
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    if library.get("layout"):
-        drawn = list(cells)
     return {
         "path": Path(path),
         "corners": corners,
         "corner_names": [corner["name"] for corner in corners],
         "specs": specs,
-        "cells": cells,
-        "drawn": drawn,
+        **cell_lists(config),
     }
+
+
+def cell_lists(config):
+    library = config.get("library", {})
+    cells = list(library.get("cells", []))
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    if library.get("layout"):
+        drawn = list(cells)
+    return {"cells": cells, "drawn": drawn}
+
+
+def block_configs(config):
+    # every configuration beside the macro's but the locked limits is a drawn cell's own
+    if not config["drawn"]:
+        raise DatasheetError(f"{config['path']} draws no cell, and the datasheet reports the drawn cells")
+    folder = config["path"].parent
+    paths = sorted(path for path in folder.glob("*.toml")
+                   if path.resolve() != config["path"].resolve() and not path.name.endswith(".limits.toml"))
+    owners = {}
+    for path in paths:
+        block = load_config(path)
+        if len(block["drawn"]) != 1:
+            raise DatasheetError(f"{path} draws {listing(block['drawn']) if block['drawn'] else 'no cell'}, "
+                                 f"and the datasheet reports one drawn cell for each configuration")
+        cell = block["drawn"][0]
+        if cell in owners:
+            raise DatasheetError(f"{owners[cell]['path']} and {path} both judge the drawn {cell}")
+        owners[cell] = block
+
+    unjudged = [cell for cell in config["drawn"] if cell not in owners]
+    if unjudged:
+        raise DatasheetError(f"{folder} holds no configuration of the drawn {listing(unjudged)}")
+    stray = sorted(cell for cell in owners if cell not in config["drawn"])
+    if stray:
+        raise DatasheetError(f"{', '.join(str(owners[cell]['path']) for cell in stray)} judge "
+                             f"{listing(stray)}, which {config['path']} does not draw")
+    return [(cell, owners[cell]) for cell in config["drawn"]]
 
 
 def read_pending(path):
@@ -243,6 +274,44 @@ def release_times(run, rows, cases=(1, 2)):
                     check_reset(log, case)
                     times.setdefault(corner, []).extend(printed(log, f"release_case{case}_us"))
     return times
+
+
+def cell_run(folder, cell, block, pending):
+    run = Path(folder) / cell
+    if not run.is_dir():
+        raise DatasheetError(f"no run folder {run} of the drawn {cell}")
+    report = read_report(run)
+    values = read_values(run)
+    rows = collect(block, values, pending, report.get("name", cell))
+    statuses = run_statuses(report, [row["name"] for row in rows if not row["pending"]])
+    not_drawn = sorted({entry["row"] for entry in values if entry["netlist"] != "layout"})
+    if not_drawn:
+        raise DatasheetError(f"run {run} measured {', '.join(not_drawn)} on no layout")
+
+    figures = report.get("figures", {})
+    for key in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+        if key not in figures:
+            raise DatasheetError(f"{run / 'report.json'} has no figure {key}")
+    checks = report.get("checks", {})
+    for key in ("drc", "lvs"):
+        if key not in checks:
+            raise DatasheetError(f"{run / 'report.json'} has no {key} check")
+    return {
+        "cell": cell,
+        "run": run,
+        "config": block["path"],
+        "verdict": report.get("verdict", "not given"),
+        "rows": rows,
+        "statuses": statuses,
+        "area": figures[f"{cell}.area_um2"],
+        "wiring": figures[f"{cell}.wiring_fF"],
+        "checks": checks,
+    }
+
+
+def layout_plot(folder, cell):
+    # the ota's plot keeps the name that the README and the layout document give it
+    return Path(folder) / ("layout.png" if cell == "ota" else f"layout_{cell}.png")
 
 
 def checkout():
@@ -398,7 +467,8 @@ def run_statuses(report, names):
         elif item.get("status") == "fail":
             statuses[item["name"]] = "missed"
     for note in checks["spec"].get("notes", []):
-        stretch = re.match(r"stretch row (\S+), (\w+) on the ", note)
+        # signoff names the netlist only while some cell of the run is from its schematic
+        stretch = re.match(r"stretch row (\S+), (\w+)(?: on the \w+)?:", note)
         if stretch:
             word = {"met": "met", "missed": "missed", "measured": "reported"}.get(stretch.group(2))
             if word is None:
@@ -523,12 +593,11 @@ def all_figures(row):
 def transistor_source(config):
     drawn = [cell for cell in config["cells"] if cell in config["drawn"]]
     schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
-    parts = []
-    if drawn:
-        parts.append(f"extracted {listing(drawn)}")
-    if schematic:
-        parts.append(f"schematic {listing(schematic)}")
-    return "transistors: " + ", ".join(parts)
+    if not schematic:
+        return "every cell extracted from its layout"
+    if not drawn:
+        return "every cell from its schematic"
+    return f"extracted {listing(drawn)}, schematic {listing(schematic)}"
 
 
 def block_diagram(readme):
@@ -882,36 +951,56 @@ def sections(settings, config, rows, statuses):
     return out
 
 
+def cell_section(cell_runs, corners):
+    lines, notes = [], {}
+    for run in cell_runs:
+        group = []
+        for row in run["rows"]:
+            figures_text = " / ".join(figure_cells(row, corners))
+            group.append([row["name"], describe(row), limit_text(row["spec"]),
+                          f"{figures_text} {row['spec']['unit']} at {' / '.join(corners)}",
+                          "open" if row["pending"] else run["statuses"][row["name"]]])
+        group.append(["area", "Area of the drawn cell", "", f"{run['area']:.0f} um2", ""])
+        group.append(["wiring", "Wiring capacitance found by extraction", "", f"{number(run['wiring'])} fF", ""])
+        for key, title in (("drc", "DRC"), ("lvs", "LVS against the schematic")):
+            check = run["checks"][key]
+            texts = "; ".join(item.get("text", "") for item in check.get("items", []))
+            group.append([key, title, "", texts, check["status"]])
+        for note in run["checks"]["drc"].get("notes", []):
+            notes.setdefault(note.rstrip("."), []).append(run["cell"])
+
+        lines += [[run["cell"] if index == 0 else "", *line] for index, line in enumerate(group)]
+
+    folder = cell_runs[0]["config"].parent.as_posix()
+    out = [
+        f"Each drawn cell is also judged alone, in a run of its own configuration in {folder} "
+        f"({listing(run['config'].name for run in cell_runs)}).",
+        "",
+        table(["cell", "row", "description", "limit", "figure", "status"], lines),
+        "",
+    ]
+    if notes:
+        everyone = [note for note, cells in notes.items() if len(cells) == len(cell_runs)]
+        some = [f"{note} ({listing(cells)})" for note, cells in notes.items()
+                if len(cells) < len(cell_runs)]
+        out += [f"The DRC runs note that {listing(everyone + some)}.", ""]
+    return out
+
+
 def build(settings):
     config = load_config(settings.config)
-    ota_config = load_config(settings.ota_config)
+    blocks = block_configs(config)
     pending = read_pending(settings.pending)
 
     plots = Path(settings.plots)
-    images = [plots / name for name, _ in CURVES] + [Path(settings.layout)]
-    check_images(images)
+    layouts = [(cell, layout_plot(settings.layouts, cell)) for cell, _ in blocks]
+    check_images([plots / name for name, _ in CURVES] + [plot for _, plot in layouts])
 
     report = read_report(settings.run)
-    ota_report = read_report(settings.ota)
-    prefix, ota_prefix = report.get("name", "bioamp"), ota_report.get("name", "ota")
-
+    prefix = report.get("name", "bioamp")
     rows = collect(config, read_values(settings.run), pending, prefix)
     statuses = run_statuses(report, [row["name"] for row in rows if not row["pending"]])
-    ota_values = read_values(settings.ota)
-    ota_rows = collect(ota_config, ota_values, pending, ota_prefix)
-    ota_statuses = run_statuses(ota_report, [row["name"] for row in ota_rows if not row["pending"]])
-    not_drawn = sorted({entry["row"] for entry in ota_values if entry["netlist"] != "layout"})
-    if not_drawn:
-        raise DatasheetError(f"run {settings.ota} measured {', '.join(not_drawn)} on no layout")
-
-    figures = ota_report.get("figures", {})
-    for key in ("ota.area_um2", "ota.wiring_fF"):
-        if key not in figures:
-            raise DatasheetError(f"{Path(settings.ota) / 'report.json'} has no figure {key}")
-    checks = ota_report.get("checks", {})
-    for key in ("drc", "lvs"):
-        if key not in checks:
-            raise DatasheetError(f"{Path(settings.ota) / 'report.json'} has no {key} check")
+    cell_runs = [cell_run(settings.cells, cell, block, pending) for cell, block in blocks]
 
     releases = release_times(settings.run, rows)
     if "tt" not in releases:
@@ -970,6 +1059,13 @@ def build(settings):
 
     # electrical characteristics
     dirty_note = ", with uncommitted changes in the work tree" if dirty else ""
+    verdicts = {}
+    for run in cell_runs:
+        verdicts.setdefault(run["verdict"], []).append(run["cell"])
+    if len(verdicts) == 1:
+        cell_verdicts = f"{next(iter(verdicts))} for each drawn cell"
+    else:
+        cell_verdicts = listing(f"{verdict} for {listing(cells)}" for verdict, cells in verdicts.items())
     open_notes, lines = [], []
     for row in rows:
         status = "open" if row["pending"] else statuses[row["name"]]
@@ -978,14 +1074,14 @@ def build(settings):
             open_notes.append(f"- {row['name']}: {first_sentence(reason)}")
         lines.append([row["name"], describe(row), limit_text(row["spec"]), row["spec"]["unit"],
                       *figure_cells(row, corners), status,
-                      "model" if row["spec"]["figure"].startswith("model.") else source])
+                      "model" if row["spec"]["figure"].startswith("model.") else f"transistors: {source}"])
     out += [
         "## Electrical characteristics",
         "",
         f"Every figure in this datasheet was printed by the sign-off run in {settings.run} (the "
-        f"macro) and {settings.ota} (the drawn ota alone), on a checkout of commit {commit}"
-        f"{dirty_note}. signoff's verdict was {report.get('verdict', 'not given')} for the macro "
-        f"and {ota_report.get('verdict', 'not given')} for the ota. Rows with mismatch give the "
+        f"macro) and by the runs of the drawn cells alone in {settings.cells}, on a checkout of "
+        f"commit {commit}{dirty_note}. signoff's verdict was {report.get('verdict', 'not given')} "
+        f"for the macro and {cell_verdicts}. Rows with mismatch give the "
         f"worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for "
         f"an upper limit and the nearest a limit for a two-sided row. A row swept over several "
         f"points gives its worst point in the same way, or each point's figure in the order of "
@@ -998,35 +1094,16 @@ def build(settings):
     if open_notes:
         out += ["Open rows:", "", *open_notes, ""]
 
-    ota_lines = []
-    for row in ota_rows:
-        figures_text = " / ".join(figure_cells(row, corners))
-        ota_lines.append([row["name"], describe(row), limit_text(row["spec"]),
-                          f"{figures_text} {row['spec']['unit']} at {' / '.join(corners)}",
-                          "open" if row["pending"] else ota_statuses[row["name"]], "extracted ota"])
-    ota_lines.append(["area", "Area of the drawn cell", "", f"{number(figures['ota.area_um2'], 5)} um2",
-                      "", "extracted ota"])
-    ota_lines.append(["wiring", "Wiring capacitance found by extraction", "",
-                      f"{number(figures['ota.wiring_fF'])} fF", "", "extracted ota"])
-    for key, title in (("drc", "DRC"), ("lvs", "LVS against the schematic")):
-        texts = "; ".join(item.get("text", "") for item in checks[key].get("items", []))
-        ota_lines.append([key, title, "", texts, checks[key]["status"], "extracted ota"])
-    notes = checks["drc"].get("notes", [])
-    out += [
-        "The drawn ota is also judged alone, in its own run.",
-        "",
-        table(["row", "description", "limit", "figure", "status", "source"], ota_lines),
-        "",
-    ]
-    if notes:
-        out += [f"The DRC run notes that {listing(note.rstrip('.') for note in notes)}.", ""]
+    out += cell_section(cell_runs, corners)
 
     out += sections(settings, config, rows, statuses)
 
     # curves
+    areas = {run["cell"]: run["area"] for run in cell_runs}
+    figures = [(plots / name, caption.format(transistors=source)) for name, caption in CURVES]
+    figures += [(plot, LAYOUT_CAPTION.format(cell=cell, area=f"{areas[cell]:.0f}")) for cell, plot in layouts]
     out += ["## Typical curves", ""]
-    for number_, (path, caption) in enumerate(
-            [(plots / name, caption) for name, caption in CURVES] + [(Path(settings.layout), LAYOUT_CAPTION)], 1):
+    for number_, (path, caption) in enumerate(figures, 1):
         link = Path(os.path.relpath(path, out_path.parent)).as_posix()
         detail = png_description(path)
         text = f"Figure {number_}. {caption}" + (f" {detail}" if detail else "")
@@ -1038,14 +1115,14 @@ def build(settings):
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bioamp.datasheet")
     parser.add_argument("--run", required=True, help="sign-off run of the macro")
-    parser.add_argument("--ota", required=True, help="sign-off run of the drawn ota")
+    parser.add_argument("--cells", default="build/signoff",
+                        help="folder that holds the sign-off run of each drawn cell, named after the cell")
     parser.add_argument("--out", required=True)
     parser.add_argument("--config", default="signoff/bioamp.toml")
-    parser.add_argument("--ota-config", default="signoff/ota.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--plots", default="doc/plots")
-    parser.add_argument("--layout", default="doc/layout.png")
+    parser.add_argument("--layouts", default="doc", help="folder of the layout plots")
     return parser.parse_args(argv)
 
 

@@ -10,12 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bioamp import model
+from bioamp import datasheet, model
 from bioamp.model_bench import SUPPLY_CODES
 from bioamp.trim import TrimError
 from bioamp.trim_bench import read_log_value
 
-TRANSISTORS = "extracted ota, schematic bias, coupling and follower"
+# the model bench simulates the macro's netlist, drawn or schematic cell by cell as its configuration says
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "bioamp.toml"
+TRANSISTORS = datasheet.transistor_source(datasheet.cell_lists(datasheet.read_toml(CONFIG)))
 
 # 640 x 400 pixels
 SIZE = (6.4, 4.0)
@@ -119,9 +121,11 @@ def plot_noise(p, ota_f, ota, macro_f, macro, corner, path):
         raise PlotError("the model's noise density is not finite")
 
     fig, (axes,) = figure()
-    axes.loglog(ota_f, ota * 1e9, "o", color="C0", markersize=2.5, label="ota input, transistors (extracted ota)")
+    low, high = model.BAND
+    axes.loglog(ota_f, ota * 1e9, "o", color="C0", markersize=2.5, label="ota input, transistors")
     axes.loglog(ota_f, ota_fit * 1e9, color="C0",
-                label="ota input, model fit over 1 Hz to 500 Hz (floor + flicker / f)")
+                label=f"ota input, model: floor as the mean where flat above {high:g} Hz,\n"
+                      f"flicker / f to match the integral over {low:g} Hz to {high:g} Hz")
     axes.loglog(macro_f, macro * 1e9, "o", color="C1", markersize=2.5, markevery=2,
                 label="macro, input-referred, transistors")
     axes.loglog(macro_f, macro_model * 1e9, color="C1", label="macro, input-referred, model")

@@ -105,9 +105,10 @@ sweeps of the follower alone and operating points of single devices, before it w
        biases one element forward, so the series conductance tends to that of the other element
        alone, and 0.25 pA pushes f_low past 3 Hz.
      - serious
-     - The kit's n-well to substrate diode, with the drawn well area and perimeter, is part of
-       the coupling schematic on each centre node, so every deck carries it, and the elements
-       are sized to meet f_low with it.
+     - The kit's n-well to substrate diode, with the drawn well area and perimeter, sits on each
+       centre node, so every deck carries it, and the elements are sized to meet f_low with it.
+       Since the coupling cell is drawn, the macro carries the two diodes (coupling_wells in
+       spice/bioamp.spice), because extraction gives a well no diode (document Layout).
      - ac bench, row f_low, at every corner
    * - C1
      - The high-pass corner spreads about 1000 times from ss at 0 C to ff at 70 C, so a 300 mV

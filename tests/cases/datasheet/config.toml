@@ -2,11 +2,27 @@
 kind = "models"
 
 [library]
-cells = ["bias", "ota", "coupling", "fvf"]
+cells = ["bias", "ota", "coupling", "fvf", "detector"]
 
 [[cell]]
 name = "ota"
 layout = "build/layout/ota.mag"
+
+[[cell]]
+name = "fvf"
+layout = "build/layout/fvf.mag"
+
+[[cell]]
+name = "coupling"
+layout = "build/layout/coupling.mag"
+
+[[cell]]
+name = "bias"
+layout = "build/layout/bias.mag"
+
+[[cell]]
+name = "detector"
+layout = "build/layout/detector.mag"
 
 [[corner]]
 name = "tt"
