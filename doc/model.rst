@@ -67,39 +67,51 @@ transistor noise       noise: the circuit of the noise bench
 Results
 -------
 
-The figures below were printed by ``make test`` on commit 5e7ae7c (model bench and the macro's
-benches, extracted ota, schematic bias, coupling and follower). The transistors' gain and band
-edges are the ac bench's nominal figures, and their supply current is the model bench's reading
-at code 7.
+The figures below were printed by ``signoff run signoff/bioamp.toml`` in the CI run of commit
+3fb2753 on a clean clone (model bench and the macro's benches, every cell extracted). The
+transistors' gain and band edges are the ac bench's nominal figures, and their supply current is
+the model bench's reading at code 7.
 
 ================================ ================= ================= =================
 figure, transistors / model      tt                ss                ff
 ================================ ================= ================= =================
-noise, 1 Hz to 500 Hz (uVrms)    2.999 / 2.957     2.953 / 2.913     3.112 / 3.490
-noise_error_pct (at most 20)     1.41              1.35              12.14
-gain at 100 Hz (dB)              39.874 / 39.937   39.877 / 39.922   39.878 / 39.939
-high-pass corner (Hz)            0.0106 / 0.0100   0.00191 / 0.00217 0.884 / 0.889
-upper corner (Hz)                3468 / 3400       3217 / 3170       3528 / 3460
-supply at code 7 (uA)            2.379 / 2.378     2.354 / 2.354     2.389 / 2.387
+noise, 1 Hz to 500 Hz (uVrms)    3.022 / 2.947     2.976 / 2.910     3.147 / 3.448
+noise_error_pct (at most 20)     2.45              2.21              9.58
+folded by sampling (uVrms)       3.259 / 3.163     2.920 / 2.841     3.621 / 3.511
+in band and folded (uVrms)       4.444 / 4.323     4.169 / 4.067     4.797 / 4.921
+gain at 100 Hz (dB)              39.896 / 39.965   39.897 / 39.939   39.907 / 40.042
+high-pass corner (Hz)            0.0101 / 0.0058   0.00182 / 0.00125 0.870 / 0.891
+upper corner (Hz)                3418 / 3365       3174 / 3144       3465 / 3393
+supply at code 7 (uA)            2.423 / 2.422     2.399 / 2.398     2.434 / 2.432
 ================================ ================= ================= =================
 
-The model reads 12 % high at ff because its branch term is 4kTg of the whole pseudo-resistor
-branch (1.0 pS a side at ff), while ngspice gives no noise to the junctions inside that branch.
-At tt and ss the branch conducts a hundred times less and the OTA sets the figure.
+The model reads 10 % high at ff because its branch term is 4kTg of the whole pseudo-resistor
+branch (1.06 pS a side at ff), while ngspice gives no noise to the junctions inside that branch.
+At tt and ss the branch conducts over a hundred times less and the OTA sets the figure.
 
-The estimates beside it are 0.22 uVrms, 0.08 uVrms and 2.39 uVrms for the switch junctions
-(gj of 24 fS, 4.6 fS and 1.9 pS a side) and 4.00 uVrms, 3.68 uVrms and 4.33 uVrms for the noise
-that sampling folds into the band, at tt, ss and ff. Added in power to the transistors' figure,
-the noise of the sampled output comes to about 5.0 uVrms at tt and 5.8 uVrms at ff, where the
-junction estimate counts too. Only the continuous figure is a row of the specification.
+The folded estimate reads 3 % low at every corner against the macro's own .noise integrated over
+the same bands. Before the floor was fitted where the density is flat, the fit over 1 Hz to 1 kHz
+put the floor at 83 nV/rtHz at tt against about 65 nV/rtHz measured at 10 kHz, and the estimate
+read 16 % to 25 % high.
 
-The parameters at tt are Cin 20.60 pF, Cf 0.206 pF, Cp 0.590 pF, g 12.9 fS, gj 24.3 fS, A0
-93.8 dB, gm 19.59 uS, Cout 8.85 pF, N0 (82.6 nV/rtHz)^2, K (867 nV)^2, follower gain 0.994 with a
-level shift of -0.399 V and 571 kHz of bandwidth, and supply 2.047 uA, 2.379 uA and 2.756 uA at
+The model's high-pass corner reads 42 % low at tt and 31 % low at ss. Since the coupling cell is
+drawn, its well junctions are sized from the drawn wells and leak more, and the model's coupling
+deck measures the branch with inp and inn held at vref, while in the macro they sit where the
+leakage puts them. The corner stays three decades under its limit at both.
+
+The junction estimate beside the figure is 0.25 uVrms, 0.09 uVrms and 2.24 uVrms at tt, ss and ff
+(gj of 34 fS, 7.1 fS and 1.9 pS a side). Added in power to the in-band and folded figure, the
+sampled output comes to about 4.4 uVrms at tt and 5.3 uVrms at ff. Only the continuous in-band
+figure is a row of the specification.
+
+The parameters at tt are Cin 21.74 pF, Cf 0.216 pF, Cp 0.618 pF, g 7.97 fS, gj 34.3 fS, A0
+93.8 dB, gm 19.59 uS, Cout 8.91 pF, N0 (64.7 nV/rtHz)^2, K (979 nV)^2, follower gain 0.994 with a
+level shift of -0.343 V and 495 kHz of bandwidth, and supply 2.091 uA, 2.423 uA and 2.800 uA at
 codes 0, 7 and 15.
 
-The circuit fault tests/cases/input_capacitor_ten_units.patch types both input capacitors as ten
-units. On a copy with the patch the model bench measured Cin as 2.06 pF and the model's gain at
-tt fell from 39.94 dB to 19.96 dB, beside 19.90 dB from the ac bench (``signoff sim
-signoff/bioamp.toml model`` and ``ac``, ``--corner tt``, on commit 31f99d0 with the model files of
-commit 6d82b32). The gain row catches it in the sign-off run.
+The layout fault tests/cases/out_plate_over_inn_array.patch spreads ota_out over the inn top
+plates on metal5, which adds about 61 fF to Cf. On a copy with the patch, the ac bench gave
+37.76 dB at tt and the model's gain fell with it, from 39.97 dB to 37.80 dB, because the model
+bench measures the larger Cf (``signoff sim signoff/bioamp.toml model ac --corner tt``, on the
+tree of commit ad92594 with coupling and bias extracted). The gain row catches it in the sign-off
+run.
