@@ -22,6 +22,13 @@ CPOR           rst      offset
 17 um x 17 um  1.532 V  1.5 mV
 ============== ======== ==========
 
-CPOR is now 14 um x 14 um, placed beside the timer capacitor CD because the space between CD's
-plate stubs holds only a 10 um unit. The bias cell grew from 80.5 um to about 96 um in width.
-Both samples of the crossing then woke within 26 us, with offsets of -3.2 mV and 17.8 mV.
+CPOR first grew to 14 um x 14 um, placed beside the timer capacitor CD because the space between
+CD's plate stubs holds only a 10 um unit. Both samples of the crossing then woke within 26 us
+(offsets of -3.2 mV and 17.8 mV, commit c358505). After the detector was resized (commit
+3fb2753), the same crossing failed again in one of its two samples, with the output 595 mV off
+(``make crossings``). The result near that level of rst is erratic: the same deck with the timer
+capacitor alone scaled from 14 um to 16 um and 18 um gave offsets of -85 mV, 265 mV and -91 mV,
+so the timing is not the lever. CPOR is now 20 um x 20 um (about 0.8 pF), beside CD, and the bias
+cell grew to about 102 um in width. Both samples then woke within 22 us at ss_lowrc and at
+ss_162_70_lowrc, with offsets of 1.4 mV to 2.8 mV (``signoff sim crossings/crossings.toml wake
+--corner ss_lowrc,ss_162_70_lowrc,ss --samples 2``), and the start-up bench stays within 36 us.
