@@ -16,7 +16,7 @@ cell         script                                    size (um)        area    
 ============ ========================================= ================ ========= ======= ======== ==============================
 ota          ota.tcl with quad.tcl and mirror.tcl       101.0 x 114.5   11,569    64      1635     signoff/ota.toml, ota_dc_gain
 coupling     coupling.tcl                               360.2 x 156.6   56,401    209     2947     signoff/coupling.toml, gain
-bias         bias.tcl                                   101.9 x 71.6    7,294     103     @BIASW@  signoff/bias.toml, startup
+bias         bias.tcl                                   95.9 x 71.6     6,865     103     849      signoff/bias.toml, startup
 fvf          fvf.tcl                                    83.4 x 81.1     6,764     19      301      signoff/fvf.toml, pm_fvf
 detector     detector.tcl                               140.5 x 102.4   14,382    94      1244     signoff/detector.toml, window
 ============ ========================================= ================ ========= ======= ======== ==============================
@@ -326,7 +326,7 @@ its origin. ``make build/layout/bias.mag`` writes the cell into build/layout.
 Floorplan
 ~~~~~~~~~
 
-The cell measures 101.9 um x 71.6 um (7,294 um2). The mirror array sits at the bottom left and the
+The cell measures 95.9 um x 71.6 um (6,865 um2). The mirror array sits at the bottom left and the
 two MIM capacitors at the bottom right. Above them a routing channel carries one metal3 track for
 each of 26 nets, at a pitch of 0.8 um. The remaining devices stand in four rows above the channel.
 No device has a guard ring of its own. Instead every row sits on a tap strip with its supply rail
@@ -340,8 +340,8 @@ array        the 64 mirror units in an 8 x 8 core with a ring of 36 dummies, all
              1 um / 4 um at a pitch of 5.4 um x 3.2 um, in one nwell. The ring of taps and the
              taps under every row are joined to vdd. 54.6 um x 32.4 um with its ring.
 verticals    one metal2 line for each output net of the array, left of its ring
-CD, CPOR     cap_mim_m3_1 of 14 um x 14 um and 20 um x 20 um, side by side right of the array,
-             each with its two metal4 plate stubs up to the channel
+CD, CPOR     cap_mim_m3_1 of 14 um x 14 um each, side by side right of the array, each with its
+             two metal4 plate stubs up to the channel
 channel      26 metal3 tracks at 0.8 um between the array and the device rows
 nmos row     MIN0 to MIN3, MINE, MDN, MDM, MDC, MRD, MRC, the clamp MDK1 and MDK0, and the
              cascode-gate stacks MK1, MK2, MC2, MC1 on a p-tap rail (vss)
@@ -411,8 +411,8 @@ keeps the same place in every row's band.
 Area
 ~~~~
 
-The plan's target is about 80 um x 80 um. The cell is 21.9 um wider and 8.4 um lower. It was
-80.5 um wide until CPOR grew from 10 um x 10 um to 20 um x 20 um (design note Reset switches
+The plan's target is about 80 um x 80 um. The cell is 15.9 um wider and 8.4 um lower. It was
+80.5 um wide until CPOR grew from 10 um x 10 um to 14 um x 14 um (design note Reset switches
 barely conducted with en tied high at ss and low passives), which no longer fits between CD's
 stubs and sits beside CD. The array with its dummies and verticals takes about a third of the
 area and the channel more than a quarter. The nmos row is 80 um wide, and MK2 and MC2 take 35 um

@@ -335,11 +335,10 @@ set cd_y 8.4
 mim CD 14 14 $cd_x $cd_y
 plate delay [expr {$cd_x - 7.0}] [expr {$cd_y + 6.5}] 0.5
 plate vss [expr {$cd_x + 7.67}] [expr {$cd_y + 7.0}] 0.48
-set por_x [expr {$cd_x + 20.0}]
-set por_y [expr {$cd_y + 2.0}]
-mim CPOR 20 20 $por_x $por_y
-plate en [expr {$por_x - 10.0}] [expr {$por_y + 9.5}] 0.5
-plate rst [expr {$por_x + 10.67}] [expr {$por_y + 10.0}] 0.48
+set por_x [expr {$cd_x + 17.0}]
+mim CPOR 14 14 $por_x $cd_y
+plate en [expr {$por_x - 7.0}] [expr {$cd_y + 6.5}] 0.5
+plate rst [expr {$por_x + 7.67}] [expr {$cd_y + 7.0}] 0.48
 
 # nmos row above the channel
 set rail_n [expr {$channel_y + $pitch * [llength $nets] + 0.2}]

@@ -164,8 +164,8 @@ def bias():
     s.mos(8100, 0, "pfet_01v8", "MRR", p["sw_w"], p["sw_l"], dict(D="rst", G="restore_b", S="vdd", B="vdd"),
           "charges rst while the detector restores, beside MRU")
     s.cap(8100, 300, "CPOR", p["por_w"], p["por_l"], "en", "rst",
-          "power-on reset: about 0.8 pF against the 30 fF on rst as drawn, so every\\nrise of en, also with en tied to a ramping supply, takes rst to 0.96 vdd.\\n"
-          "Below about 0.93 vdd the lvt reset switches barely conducted at ss, 0 C,\\n1.62 V and low passives, and the output woke up to 0.6 V off.\\n"
+          "power-on reset: about 0.4 pF against the 30 fF on rst as drawn, so every\\nrise of en, also with en tied to a ramping supply, takes rst to 0.93 vdd.\\n"
+          "At 0.87 vdd (0.2 pF) the lvt reset switches barely conducted at ss, 0 C,\\n1.62 V and low passives, and the output woke 0.4 V off.\\n"
           "MRC lets go of it once the delay has charged. Tied to en, not vdd,\\n"
           "because on vdd the charge it returns at the trip stepped the\\nbias current past the start-up bench's 2 % for 170 us")
     s.write(f"{out}/bias.sch")

@@ -30,7 +30,7 @@ en_b. The switches are nfet_01v8_lvt of 0.42 um / 0.15 um in an isolated p-well 
 vref, so their junctions on inp and inn sit near zero bias instead of leaking to the substrate.
 rst comes from a timer in the bias cell: a 1.2 nA bias current charges a 0.4 pF MIM capacitor,
 and a trip device releases rst about 180 us after en rises (147 us to 201 us over the corners and
-20 samples of the wake bench). A 0.8 pF MIM capacitor from en also raises rst with every rise of en, so the reset
+20 samples of the wake bench). A 0.4 pF MIM capacitor from en also raises rst with every rise of en, so the reset
 runs even with en tied to a ramping supply. Until rst falls the OTA runs in unity gain and stores its own offset.
 
 The reset stores whatever the electrodes carry at the instant rst falls. With no signal ota_out
