@@ -4,7 +4,7 @@ Corner crossings
 The three locked corners pair slow transistors with the low supply, 0 C and high resistance and
 capacitance, and fast transistors with the high supply, 70 C and low resistance and capacitance.
 The specification's ranges (1.62 V to 1.98 V, 0 C to 70 C) also allow the other pairings, so each
-block's shortest bench is run once more at the eight crossings below. They are defined in
+block's shortest bench is run once more at the ten crossings below. They are defined in
 crossings/crossings.toml, which includes the sign-off configuration and adds only corners. It
 sits outside signoff/ because CI runs every configuration there whole.
 
@@ -57,13 +57,24 @@ sits outside signoff/ because CI runs every configuration there whole.
      - 1.98
      - 70
      - high
+   * - ff_198_0_highrc
+     - ff
+     - 1.98
+     - 0
+     - high
+   * - ss_162_70_lowrc
+     - ss
+     - 1.62
+     - 70
+     - low
 
 Running the crossings
 ---------------------
 
 ``make crossings`` runs the benches idd, ota_ol, pm_ota, pm_fvf, startup, ac, noise, offset,
-trim, wake and restore at every crossing, and ota_ol at trim codes 0 and 15 at ss, ff and the six
-ss and ff crossings. Each run is one command, two at a time on one core each::
+trim, wake and restore at every crossing, and ota_ol at trim codes 0 and 15 at ss, ff and the eight
+ss and ff crossings. Each run is one command, on one core, two at a time unless CROSSINGS_JOBS
+says otherwise::
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH/CORNER
 
@@ -72,14 +83,17 @@ add ``--at code=0,15``. The ac and offset runs take the 20 fixed-seed samples th
 gain_mismatch and ota_offset ask for. The printed output of each run is kept as
 build/crossings/BENCH/CORNER.log beside its run folder. A run that misses a row or cannot run
 leaves CORNER.failed.log instead, and the next ``make crossings`` repeats it. The sweep is not
-part of CI and takes about nine minutes on two cores.
+part of CI. With every cell extracted it took about 13 minutes with ``CROSSINGS_JOBS=7``.
 
 Results
 -------
 
-Every figure below comes from the schematic netlists of commit ba5b56e and was printed by
-``make crossings``. No layout is drawn, so no figure is extracted. Every row is met at every
-crossing, and no run failed. The worst figure of each row over the eight crossings is:
+Every figure below was printed by ``make crossings CROSSINGS_JOBS=7`` on a clean clone of commit
+c6034d2, whose circuits and layouts are those of commit 2be50cc, with all five cells extracted
+from their layouts. Every row is met at every crossing but one. The wake row misses at ss_lowrc,
+where the second seed's sample, in the case with en tied to the supply ramp, woke 595 mV off vref
+and never came within 0.12 V in the bench's 1.5 ms (the bench prints 1500 us for that). The worst
+figure of each row over the ten crossings is:
 
 .. list-table::
    :header-rows: 1
@@ -91,88 +105,80 @@ crossing, and no run failed. The worst figure of each row over the eight crossin
      - Crossing
    * - gain at 100 Hz (dB)
      - 39.5 to 40.5
-     - 39.864
+     - 39.889
      - ff_198_0
    * - gain at 100 Hz, worst of 20 samples (dB)
      - 39.5 to 40.5, own row
-     - 39.852
+     - 39.879
      - ff_198_0
    * - high-pass corner (Hz)
      - at most 3
-     - 0.884
+     - 0.869
      - ff_162_70
    * - upper corner (Hz)
      - at least 2000
-     - 2944
+     - 2774
      - ff_highrc
    * - input-referred noise, 1 Hz to 500 Hz (uVrms)
      - at most 6, stretch 4
-     - 3.111
-     - ff_162_70
+     - 3.168
+     - ss_162_70_lowrc
    * - supply current at code 7 (uA)
      - at most 5 at tt
-     - 2.390
-     - ff_198_0
+     - 2.434
+     - ff_198_0, ff_highrc, ff_198_0_highrc
    * - supply error after trim, 27 C and 1.8 V (%)
      - at most 6
-     - 0.74
-     - the three ss crossings
-   * - supply error before trim, sigma of two samples (%)
-     - reported
-     - 0.061
-     - the three ss crossings
+     - 0.73
+     - ff_162_70, ff_198_0, ff_highrc, ff_198_0_highrc
    * - supply error with the trim held at the crossing (%)
      - at most 6
-     - 1.59
-     - ss_lowrc
+     - 1.12
+     - ff_198_0, ff_198_0_highrc
    * - OTA loop phase margin (deg)
      - at least 60
-     - 87.5
-     - ss_lowrc
+     - 87.4
+     - ss_162_70_lowrc
    * - OTA phase margin in reset (deg)
      - at least 45, own row
-     - 48.0
-     - ss_lowrc
+     - 47.8
+     - ss_162_70_lowrc
    * - follower loop phase margin (deg)
      - at least 60
-     - 74.0
+     - 80.1
      - ff_198_0
    * - bias start-up (us)
      - at most 100
-     - 39.4
-     - ss_198_0
+     - 61.9
+     - ss_lowrc
    * - OTA open-loop DC gain at code 7 (dB)
      - at least 85, own row
-     - 89.87
+     - 89.88
      - ff_162_70
-   * - OTA open-loop DC gain at code 0 (dB)
+   * - OTA open-loop DC gain at codes 0 and 15 (dB)
      - at least 85, own row
-     - 91.65
-     - ff_162_70
-   * - OTA open-loop DC gain at code 15 (dB)
-     - at least 85, own row
-     - 87.38
+     - 87.40
      - ff_162_70
    * - OTA output offset, worst of 20 samples (mV)
      - at most 20, own row
-     - 6.19
-     - ff_198_0
+     - 4.91
+     - ff_198_0, ff_198_0_highrc
    * - wake, worst of two samples (us)
      - at most 1000, own row
-     - 0
-     - every crossing
+     - 1500.0
+     - ss_lowrc
    * - restore, worst of two samples (us)
      - at most 1000, own row
      - 0
      - every crossing
 
 The figures at each crossing follow. The specification bounds the supply current at the typical
-corner only, so the idd figures are held to 5 uA for reference. The trim and trim_spread rows run
-at 27 C and 1.8 V with the crossing's process and passives, as the rows ask.
+corner only, so the idd figures are held to 5 uA for reference. The trim rows run at 27 C and
+1.8 V with the crossing's process and passives, as the rows ask.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 8 12 7 7 7 7 7 7 7 7
+   :widths: 20 8 12 6 6 6 6 6 6 6 6 6 6
 
    * - Row
      - Bench
@@ -185,204 +191,216 @@ at 27 C and 1.8 V with the crossing's process and passives, as the rows ask.
      - tt_70
      - ss_lowrc
      - ff_highrc
+     - ff_198_0_highrc
+     - ss_162_70_lowrc
    * - gain at 100 Hz (dB)
      - ac
      - 39.5 to 40.5
-     - 39.880
-     - 39.877
-     - 39.895
-     - 39.864
-     - 39.872
+     - 39.898
+     - 39.905
+     - 39.911
      - 39.889
-     - 39.867
-     - 39.887
+     - 39.894
+     - 39.910
+     - 39.892
+     - 39.907
+     - 39.894
+     - 39.911
    * - gain at 100 Hz, worst of 20 samples (dB)
      - ac
      - 39.5 to 40.5, own row
-     - 39.869
-     - 39.865
+     - 39.889
+     - 39.894
+     - 39.902
+     - 39.879
      - 39.884
-     - 39.852
-     - 39.861
-     - 39.878
-     - 39.856
-     - 39.875
+     - 39.901
+     - 39.882
+     - 39.897
+     - 39.884
+     - 39.901
    * - high-pass corner (Hz)
      - ac
      - at most 3
-     - 0.00192
-     - 0.884
+     - 0.00182
+     - 0.869
      - 0.655
-     - 0.00249
-     - 0.00219
-     - 0.754
-     - 0.00252
-     - 0.681
+     - 0.00234
+     - 0.00205
+     - 0.749
+     - 0.00234
+     - 0.679
+     - 0.00183
+     - 0.838
    * - upper corner (Hz)
      - ac
      - at least 2000
-     - 3406
-     - 3699
-     - 3037
-     - 4231
-     - 3763
-     - 3383
-     - 4275
-     - 2944
+     - 3214
+     - 3431
+     - 2867
+     - 3931
+     - 3526
+     - 3169
+     - 3972
+     - 2774
+     - 3143
+     - 3584
    * - input-referred noise, 1 Hz to 500 Hz (uVrms)
      - noise
      - at most 6, stretch 4
-     - 2.935
-     - 3.111
-     - 3.071
-     - 2.994
-     - 2.969
-     - 3.087
-     - 2.981
-     - 3.050
+     - 2.966
+     - 3.157
+     - 3.114
+     - 3.025
+     - 3.000
+     - 3.131
+     - 3.012
+     - 3.092
+     - 2.988
+     - 3.168
    * - supply current at code 7 (uA)
      - idd
      - at most 5 at tt
-     - 2.385
-     - 2.363
-     - 2.369
-     - 2.390
-     - 2.374
-     - 2.383
-     - 2.354
-     - 2.389
+     - 2.430
+     - 2.408
+     - 2.412
+     - 2.434
+     - 2.417
+     - 2.426
+     - 2.399
+     - 2.434
+     - 2.434
+     - 2.412
    * - supply error after trim, 27 C and 1.8 V (%)
      - trim
      - at most 6
-     - 0.74
-     - 0.54
-     - 0.74
-     - 0.54
-     - 0.60
-     - 0.60
-     - 0.74
-     - 0.54
-   * - supply error before trim, sigma of two samples (%)
-     - trim
-     - reported
-     - 0.061
-     - 0.052
-     - 0.061
-     - 0.052
-     - 0.057
-     - 0.057
-     - 0.061
-     - 0.052
+     - 0.58
+     - 0.73
+     - 0.58
+     - 0.73
+     - 0.69
+     - 0.69
+     - 0.58
+     - 0.73
+     - 0.73
+     - 0.58
    * - supply error with the trim held at the crossing (%)
      - trim
      - at most 6
-     - 0.30
-     - 1.35
+     - 0.99
+     - 0.93
+     - 0.72
+     - 1.12
+     - 0.46
+     - 0.83
+     - 0.74
      - 1.08
-     - 0.19
-     - 0.77
-     - 0.51
-     - 1.59
-     - 0.27
+     - 1.12
+     - 0.72
    * - OTA loop phase margin (deg)
      - pm_ota
      - at least 60
-     - 88.0
-     - 87.6
-     - 87.9
-     - 87.6
-     - 87.8
-     - 87.7
-     - 87.5
      - 88.1
+     - 87.7
+     - 88.0
+     - 87.7
+     - 87.9
+     - 87.8
+     - 87.6
+     - 88.1
+     - 88.2
+     - 87.4
    * - OTA phase margin in reset (deg)
      - pm_ota
      - at least 45, own row
-     - 54.1
+     - 53.9
      - 50.3
-     - 50.9
+     - 50.7
      - 51.2
-     - 52.5
+     - 52.4
      - 51.6
      - 48.0
-     - 54.3
+     - 54.2
+     - 54.5
+     - 47.8
    * - follower loop phase margin (deg)
      - pm_fvf
      - at least 60
-     - 75.9
-     - 74.8
-     - 76.5
-     - 74.0
-     - 74.9
-     - 75.6
-     - 75.3
-     - 75.4
+     - 82.0
+     - 80.3
+     - 82.1
+     - 80.1
+     - 81.0
+     - 81.2
+     - 81.5
+     - 80.9
+     - 80.7
+     - 81.6
    * - bias start-up (us)
      - startup
      - at most 100
-     - 39.4
-     - 26.3
-     - 34.3
-     - 28.2
-     - 33.9
-     - 29.8
-     - 29.3
-     - 33.8
+     - 25.4
+     - 18.1
+     - 33.3
+     - 20.0
+     - 23.9
+     - 20.3
+     - 61.9
+     - 14.5
+     - 21.5
+     - 33.4
    * - OTA open-loop DC gain at code 7 (dB)
      - ota_ol
      - at least 85, own row
-     - 92.55
-     - 89.87
+     - 92.49
+     - 89.88
+     - 92.25
+     - 92.11
      - 92.23
-     - 92.13
-     - 92.26
-     - 92.46
-     - 92.28
-     - 91.47
-   * - OTA open-loop DC gain at code 0 (dB)
-     - ota_ol
+     - 92.48
+     - 92.22
+     - 91.49
+     - 92.11
+     - 92.25
+   * - OTA open-loop DC gain at codes 0 and 15 (dB)
+     - ota_ol_codes
      - at least 85, own row
-     - 92.95
-     - 91.65
-     - 93.37
-     - 92.88
+     - 91.87
+     - 87.40
+     - 90.62
+     - 91.07
      - not run
      - not run
-     - 92.73
-     - 93.13
-   * - OTA open-loop DC gain at code 15 (dB)
-     - ota_ol
-     - at least 85, own row
-     - 91.92
-     - 87.38
-     - 90.57
-     - 91.08
-     - not run
-     - not run
-     - 91.61
-     - 88.89
+     - 91.55
+     - 88.92
+     - 91.07
+     - 90.62
    * - OTA output offset, worst of 20 samples (mV)
      - offset
      - at most 20, own row
-     - 4.64
-     - 4.87
-     - 4.97
-     - 6.19
-     - 5.28
+     - 4.25
+     - 4.22
+     - 4.38
      - 4.91
+     - 4.32
      - 4.31
-     - 4.83
+     - 4.04
+     - 4.24
+     - 4.91
+     - 4.38
    * - wake, worst of two samples (us)
      - wake
      - at most 1000, own row
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 8.7
+     - 2.8
+     - 18.7
+     - 7.2
+     - 13.7
+     - 3.2
+     - 1500.0
+     - 2.2
+     - 7.7
+     - 20.6
    * - restore, worst of two samples (us)
      - restore
      - at most 1000, own row
@@ -394,107 +412,14 @@ at 27 C and 1.8 V with the crossing's process and passives, as the rows ask.
      - 0
      - 0
      - 0
+     - 0
+     - 0
 
-Wake and restore
-~~~~~~~~~~~~~~~~
-
-The output ota_out never left the 0.12 V window after en rose, in either case of either sample at
-any crossing, so both rows read 0 us. In the restore bench the 300 mV step first drove ota_out
-0.60 V to 1.18 V away from vref before en fell. The benches also print when rst was released
-after en rose, and the offset of ota_out from vref 1.5 ms after that edge. The tables give the
-range over both samples. In wake, case 1 follows a supply ramp and case 2 a standby operating
-point. In restore, case 1 follows the positive step and case 2 the negative one.
+Further figures that the same runs printed:
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - wake, rst released (us)
-     - wake, offset case 1 (mV)
-     - wake, offset case 2 (mV)
-   * - ss_198_0
-     - 132 to 138
-     - 1.0 to 3.9
-     - 0.8 to 1.3
-   * - ff_162_70
-     - 91 to 95
-     - 2.5 to 3.2
-     - 0.4 to 1.1
-   * - ss_162_70
-     - 134 to 141
-     - 1.9 to 2.6
-     - 0.5 to 1.0
-   * - ff_198_0
-     - 126 to 132
-     - -18.2 to 20.9
-     - -0.3 to 6.7
-   * - tt_0
-     - 131 to 137
-     - 2.5 to 5.4
-     - 0.8 to 0.9
-   * - tt_70
-     - 111 to 117
-     - 2.2 to 2.7
-     - 0.8 to 2.1
-   * - ss_lowrc
-     - 108 to 113
-     - 1.3 to 2.4
-     - 0.3 to 1.1
-   * - ff_highrc
-     - 110 to 116
-     - 2.5 to 3.3
-     - 0.2 to 1.3
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - restore, rst released (us)
-     - restore, offset case 1 (mV)
-     - restore, offset case 2 (mV)
-   * - ss_198_0
-     - 132 to 137
-     - 6.3 to 7.2
-     - -3.9 to -3.0
-   * - ff_162_70
-     - 90 to 95
-     - 4.1 to 4.5
-     - -4.0 to -2.8
-   * - ss_162_70
-     - 134 to 140
-     - 5.9 to 6.0
-     - -4.8 to -4.2
-   * - ff_198_0
-     - 125 to 131
-     - -7.2 to 1.0
-     - -14.0 to -3.4
-   * - tt_0
-     - 130 to 136
-     - 7.1 to 7.7
-     - -5.8 to -2.9
-   * - tt_70
-     - 111 to 116
-     - 4.3 to 5.4
-     - -4.7 to -3.2
-   * - ss_lowrc
-     - 108 to 112
-     - 5.1 to 5.6
-     - -3.8 to -3.7
-   * - ff_highrc
-     - 110 to 115
-     - 2.9 to 7.6
-     - -5.8 to -4.5
-
-Other figures
-~~~~~~~~~~~~~
-
-The same runs printed the figures below, which no row judges.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 8 8 8 8 8 8 8 8 8
+   :widths: 20 8 6 6 6 6 6 6 6 6 6 6
 
    * - Figure
      - Bench
@@ -506,6 +431,8 @@ The same runs printed the figures below, which no row judges.
      - tt_70
      - ss_lowrc
      - ff_highrc
+     - ff_198_0_highrc
+     - ss_162_70_lowrc
    * - OTA tail at code 7 (uA)
      - ota_ol
      - 1.002
@@ -516,6 +443,8 @@ The same runs printed the figures below, which no row judges.
      - 1.007
      - 0.988
      - 1.014
+     - 1.007
+     - 0.998
    * - OTA transconductance (uS)
      - ota_ol
      - 20.52
@@ -523,163 +452,123 @@ The same runs printed the figures below, which no row judges.
      - 18.37
      - 20.14
      - 20.22
-     - 18.24
-     - 20.26
+     - 18.25
+     - 20.27
      - 17.86
+     - 20.14
+     - 18.37
    * - OTA unity-gain frequency (kHz)
      - ota_ol
-     - 159.6
-     - 160.3
-     - 141.0
-     - 184.2
-     - 170.7
-     - 151.0
-     - 182.9
-     - 141.2
+     - 152.5
+     - 152.2
+     - 134.2
+     - 174.5
+     - 161.6
+     - 143.7
+     - 173.1
+     - 134.4
+     - 152.2
+     - 153.2
    * - OTA loop crossover (kHz)
      - pm_ota
-     - 3.28
-     - 3.54
-     - 2.93
-     - 4.04
-     - 3.61
-     - 3.25
-     - 4.08
-     - 2.84
+     - 3.10
+     - 3.29
+     - 2.76
+     - 3.75
+     - 3.38
+     - 3.04
+     - 3.79
+     - 2.68
+     - 3.03
+     - 3.42
    * - reset loop crossover (kHz)
      - pm_ota
-     - 72.3
-     - 74.4
-     - 63.6
-     - 85.3
-     - 78.0
-     - 69.3
-     - 84.5
-     - 63.3
+     - 68.8
+     - 70.2
+     - 60.6
+     - 80.4
+     - 73.9
+     - 65.6
+     - 79.7
+     - 60.3
+     - 68.4
+     - 71.0
    * - follower loop crossover (kHz)
      - pm_fvf
-     - 109.6
-     - 129.0
-     - 91.1
-     - 155.8
-     - 130.2
-     - 108.8
-     - 140.8
-     - 100.3
+     - 59.1
+     - 73.2
+     - 49.8
+     - 87.2
+     - 71.8
+     - 60.7
+     - 74.9
+     - 57.7
+     - 68.4
+     - 63.5
    * - follower gain (dB)
      - pm_fvf
-     - -0.050
+     - -0.052
+     - -0.053
      - -0.051
-     - -0.049
-     - -0.051
-     - -0.051
-     - -0.050
-     - -0.050
+     - -0.053
+     - -0.053
+     - -0.052
+     - -0.052
+     - -0.053
+     - -0.053
      - -0.051
    * - supply current after start-up (uA)
      - startup
      - 2.383
-     - 2.365
-     - 2.369
-     - 2.391
+     - 2.363
+     - 2.368
+     - 2.390
      - 2.372
-     - 2.383
-     - 2.351
-     - 2.391
+     - 2.382
+     - 2.352
+     - 2.389
+     - 2.390
+     - 2.368
    * - trim code, two samples
      - trim
-     - 9, 9
-     - 9, 9
-     - 9, 9
-     - 9, 9
-     - 9, 9
-     - 9, 9
-     - 9, 9
-     - 9, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
+     - 7, 9
 
 Reading of the results
 ----------------------
 
-The locked corners quoted here were run on the same commit with
-``signoff sim crossings/crossings.toml BENCH --corner tt,ss,ff -j 2`` (trim, wake and restore
-with ``--samples 2``).
+The wake failure at ss_lowrc is the power-on reset with en tied to the supply. There rst rises
+only through CPOR, as a divider against the gates and wiring on rst, and at ss, 0 C, 1.62 V and
+low capacitance the lvt reset switches barely conduct at that level of rst. The design note Reset
+switches barely conducted with en tied high at ss and low passives gives the analysis and the
+attempts. A CPOR of 20 um x 20 um woke both samples within 22 us at this crossing, but it is not
+in the design, for the reason that note gives. With en held low through the supply ramp, as the
+pins table asks, the reset is held by MRU and both samples wake at once.
 
-The reset loop has the least margin of any row. It reads 48.0 deg at ss_lowrc, against 51.1 deg
-at ss and 50.9 deg at ff. In reset the OTA drives CL and, through S2, Cin, and both are MIM
-capacitors, so low capacitance raises the loop's crossover from 71.3 kHz at ss to 84.5 kHz at
-ss_lowrc, further above the recycling mirrors' pole-zero doublet that the design note Phase
-margin of the reset loop describes. ff_198_0 crosses over as high (85.3 kHz) and keeps 51.2 deg,
-so the loss comes from low capacitance together with slow transistors at 1.62 V, a pairing that
-no locked corner covers. The row is met with 3 degrees to spare.
+The new crossing ss_162_70_lowrc sets the least margin of the reset loop (47.8 deg, against
+50.9 deg at ss) and the OTA loop (87.4 deg), and the highest noise (3.168 uVrms), because low
+capacitance raises the loops' crossovers and 70 C raises the noise. All three stay inside their
+limits. The upper corner is lowest at ff_highrc (2774 Hz), where the OTA is hot and its load
+capacitance high, and stays 39 % above its limit. The high-pass corner follows the temperature,
+at most 0.869 Hz at ff_162_70.
 
-Temperature, not process, sets the high-pass corner. Every 70 C crossing lands between 0.65 Hz
-and 0.88 Hz, and ff_162_70 (0.884 Hz) equals the ff corner because the pseudo-resistors do not
-depend on the supply. High capacitance lowers it to 0.68 Hz at ff_highrc. At 0 C the corner sits
-near 2 mHz for every process. That is where the pseudo-resistor conductance meets the 1e-15 S of
-gmin that ngspice places across their junctions, so the 0 C figures are partly numerical. They
-are far below the limit whatever their exact value.
-
-The upper corner is lowest where the OTA is hot and its load capacitance high: 2944 Hz at
-ff_highrc and 3037 Hz at ss_162_70, against 3363 Hz at the ss corner. The OTA transconductance
-falls from about 20 uS at 0 C to about 18 uS at 70 C, and high MIM capacitance raises CL, so
-the two add. Both stay more than 45 % above the limit.
-
-The OTA's DC gain is lowest at ff_162_70, with 89.9 dB at code 7 and 87.4 dB at code 15 against
-91.5 dB and 88.9 dB at ff. The loss is at the top of the output swing (ota_out at vref plus
-0.12 V), where the PMOS cascode load has the least drain voltage at 1.62 V and 70 C.
-
-Start-up follows the capacitance. It takes 33.8 us to 39.4 us with high capacitance and 26.3 us
-to 29.3 us with low, so ss_lowrc (29.3 us) is 12 us faster than the ss corner (41.2 us) and
-ff_highrc (33.8 us) 8 us slower than ff (25.7 us). Noise follows the temperature, from 2.94 uVrms
-to 2.99 uVrms at 0 C to 3.05 uVrms to 3.11 uVrms at 70 C, and meets the stretch limit of 4 uVrms
-everywhere. The signal-path phase margins of the OTA and the follower stay within a degree of the
-locked corner of the same process. The worst OTA offset of 20 samples lies between 4.3 mV and
-6.2 mV at the crossings, the same range as the locked corners (4.3 mV at ss to 6.1 mV at tt).
-
-The trim code and its residual at 27 C and 1.8 V repeat the locked corners of the same process,
-because the crossings change only the conditions of the held reading. The held error is largest
-at 1.62 V (1.59 % at ss_lowrc, equal to ss, 1.35 % at ff_162_70 and 1.08 % at ss_162_70), and
-the passives do not move it. Seeds 1 and 2 happen to draw almost the same untrimmed current
-(2.3936 uA and 2.3956 uA at tt), so the sigma of two samples (0.05 % to 0.06 %) does not measure
-the spread. The same configuration run at tt with 20 samples
-(``signoff sim crossings/crossings.toml trim --corner tt -j 2 --samples 20``, schematic) gives
-2.13 %, with codes 8 to 11 and at most 1.26 % after trim.
-
-rst is released 90 us to 141 us after en rises, earliest at ff_162_70 and latest at ss_162_70,
-and always well after the bias has started (39.4 us at most). After the release ota_out settles
-a few millivolts from vref: 0.2 mV to 5.4 mV in wake, and 2.8 mV to 7.7 mV in restore, where the
-sign follows the sign of the step. The exception is ff_198_0, whose printed offsets reach
-20.9 mV and -18.2 mV in wake case 1 and -14.0 mV in restore case 2, with a different sign in each
-sample. These figures are numerical. Once rst falls, inn holds its charge on Cin and Cf, and
-ngspice's default tolerances (reltol of 1e-3, chgtol of 1e-14 C) allow an error in that charge
-larger than the 4 fC that moves ota_out by 20 mV through the 200 fF of Cf. The same two sample
-decks of ff_198_0, rerun in ngspice with ``.option reltol=1e-5 chgtol=1e-17`` added, give the
-offsets below. No row reads these offsets, and all of them stay far inside the 0.12 V window.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - ff_198_0, seeds 1 and 2
-     - default tolerances (mV)
-     - reltol 1e-5, chgtol 1e-17 (mV)
-   * - wake, case 1
-     - 20.9, -18.2
-     - 0.7, 1.3
-   * - wake, case 2
-     - -0.3, 6.7
-     - -1.2, -0.6
-   * - restore, case 1
-     - -7.2, 1.0
-     - 3.0, 3.6
-   * - restore, case 2
-     - -3.4, -14.0
-     - -5.3, -4.7
+Start-up is slowest at ss_lowrc (61.9 us, against 47.2 us at ss). The OTA's DC gain is lowest at
+ff_162_70, with 89.9 dB at code 7 and 87.4 dB at code 0 or 15, where the PMOS cascode load has the
+least headroom at 1.62 V and 70 C. The trim code at 27 C and 1.8 V is 7 and 9 for the two seeds at
+every crossing, because the trim rows read the process and passives of the crossing only.
 
 Not run
 -------
 
-The whole-macro benches (tran, cmrr, recovery) and the standby bench are not part of the sweep,
-so the rows function_tt, function, thd, out_centre, cmrr, recovery and standby have no figures at
-the crossings. The model_noise row has no model to run. ota_ol at trim codes 0 and 15 is run at
-the ss and ff crossings only, so tt_0 and tt_70 read not run in that row.
+The whole-macro benches (tran, cmrr, recovery, range, window, no_false_restore, ovl_mark) and
+the standby bench are not part of the sweep, so their rows have no figures at the crossings.
+The model_noise row has no model to run. ota_ol at trim codes 0 and 15 is run at the ss and ff
+crossings only, so tt_0 and tt_70 read not run in that row.

@@ -25,10 +25,17 @@ CPOR           rst      offset
 CPOR first grew to 14 um x 14 um, placed beside the timer capacitor CD because the space between
 CD's plate stubs holds only a 10 um unit. Both samples of the crossing then woke within 26 us
 (offsets of -3.2 mV and 17.8 mV, commit c358505). After the detector was resized (commit
-3fb2753), the same crossing failed again in one of its two samples, with the output 595 mV off
-(``make crossings``). The result near that level of rst is erratic: the same deck with the timer
-capacitor alone scaled from 14 um to 16 um and 18 um gave offsets of -85 mV, 265 mV and -91 mV,
-so the timing is not the lever. CPOR is now 20 um x 20 um (about 0.8 pF), beside CD, and the bias
-cell grew to about 102 um in width. Both samples then woke within 22 us at ss_lowrc and at
+3fb2753), the crossing failed again in one of its two samples, with the output 595 mV off
+(``make crossings`` on commit c6034d2, document Corner crossings). Near that level of rst the
+result is erratic: the same deck with the timer capacitor alone scaled from 14 um to 16 um and
+18 um gave offsets of -85 mV, 265 mV and -91 mV, so the timing is not the lever.
+
+A CPOR of 20 um x 20 um (about 0.8 pF) woke both samples within 22 us at ss_lowrc and at
 ss_162_70_lowrc, with offsets of 1.4 mV to 2.8 mV (``signoff sim crossings/crossings.toml wake
---corner ss_lowrc,ss_162_70_lowrc,ss --samples 2``), and the start-up bench stays within 36 us.
+--corner ss_lowrc,ss_162_70_lowrc,ss --samples 2`` on commit bf68bc0). The CI run of that commit
+then failed the window row in one sample at ff, not through the capacitor but because the new
+netlist order drew other mismatch values, and one of them showed the glitch of the high
+comparator that the design note ovl glitched at the high window edge in some mismatch samples
+describes. With that weakness open, CPOR went back to 14 um x 14 um (commit 2be50cc), whose
+sign-off draws pass, and the wake row at ss_lowrc stays missed in one of the crossing's two
+samples. The larger capacitor is the fix to take once the detector's glitch is fixed.

@@ -157,6 +157,14 @@ extracted each simulation takes about a fifth longer than with only the ota extr
 benches took 27 minutes in the CI run of 3128d2f), and the rows' mismatch samples fix the number
 of runs.
 
+Two weaknesses stay open, each with its design note. At the crossing of ss with 1.62 V, 0 C and
+low passives, one of two samples of the wake bench's case with en tied to the supply ramp wakes
+595 mV off vref (document Corner crossings, design note Reset switches barely conducted with en
+tied high at ss and low passives). Holding en low through the ramp, as the pins table asks,
+avoids it. In about one mismatch sample in twenty to forty at ff, outside the sign-off run's own
+draws, ovl glitches for under a microsecond as ota_out crosses the high window edge (design note
+ovl glitched at the high window edge in some mismatch samples).
+
 Each drawn cell alone (`signoff run signoff/CELL.toml`, same run) has no DRC violation, matches its
 schematic in LVS, and meets its own row: the ota's open-loop DC gain is 92.9 dB, 92.3 dB and
 91.5 dB at tt, ss and ff (at least 85 dB), and the other rows are in document Layout. The
