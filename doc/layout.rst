@@ -22,9 +22,8 @@ detector     detector.tcl                               140.5 x 102.4   14,382  
 ============ ========================================= ================ ========= ======= ======== ==============================
 
 Areas, device counts and wiring capacitances are signoff's figures from the run of each cell's
-configuration in the clean clone of the CI run of 3fb2753, made there with the Makefile of commit
-c6034d2 because the CI's own block step had not started them, and the rows' figures below come
-from the same runs.
+configuration in the CI run of 2be50cc on a clean clone, and the rows' figures below come from the
+same runs.
 
 ============ ===================== ===== ========= ========= =========
 cell         row                   unit  tt        ss        ff
@@ -300,7 +299,7 @@ Schematic against extracted
 Each cell gives the schematic figure, then the figure with the extracted coupling cell, from
 ``signoff sim signoff/coupling.toml ac`` with and without ``--schematic`` on the tree of commit
 ad92594. Both use the well junctions sized from the drawn wells. The extracted gain is the same
-in the coupling configuration's run of the CI of 3fb2753.
+in the coupling configuration's run of the CI of 2be50cc.
 
 ============ ===== ============ ================= =================== =================
 row          unit  limit        tt                ss                  ff
@@ -436,9 +435,9 @@ startup us    max 100 22.14 / 21.88         26.95 / 27.14         15.45 / 11.61
 ======= ===== ======= ===================== ===================== =====================
 
 Each cell gives the schematic figure, then the extracted one. The schematic figures come from
-``signoff sim signoff/bias.toml startup --schematic`` on commit c6034d2, the extracted ones from
-``signoff run signoff/bias.toml`` in the CI run of 3fb2753. The supply current settles last at
-every corner on the schematic.
+``signoff sim signoff/bias.toml startup --schematic`` on commit c6034d2, whose circuits are those
+of 2be50cc, the extracted ones from ``signoff run signoff/bias.toml`` in the CI run of 2be50cc.
+The supply current settles last at every corner on the schematic.
 
 Follower
 --------
@@ -588,7 +587,7 @@ benches/blocks.inc. The extraction is capacitance only and finds 1244 fF of wiri
 
 The window bench gives, in mV from vref, the schematic figure, then the figure with the
 extracted detector (``signoff sim signoff/detector.toml window --schematic`` on the detector's
-sizes of commit 3fb2753, and ``signoff run signoff/detector.toml`` in the CI run of 3fb2753).
+sizes of commit 3fb2753, and ``signoff run signoff/detector.toml`` in the CI run of 2be50cc).
 
 ============== ================= ================= =================
 figure         tt                ss                ff
@@ -615,7 +614,7 @@ The macro with every cell extracted
 Each cell gives the worst figure at that corner (the worst of 20 samples for a row with samples)
 with only the ota extracted, then with all five cells extracted. The first figures come from
 ``signoff run signoff/bioamp.toml`` in the CI run of commit 3128d2f, the second from the same
-command in the CI run of commit 3fb2753, each on a clean clone. The extracted netlists hold
+command in the CI run of commit 2be50cc, each on a clean clone. The extracted netlists hold
 their devices in another order than the schematics, so each fixed seed draws other mismatch
 values, and the rows with samples move for that reason as well.
 

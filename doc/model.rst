@@ -68,7 +68,7 @@ Results
 -------
 
 The figures below were printed by ``signoff run signoff/bioamp.toml`` in the CI run of commit
-3fb2753 on a clean clone (model bench and the macro's benches, every cell extracted). The
+2be50cc on a clean clone (model bench and the macro's benches, every cell extracted). The
 transistors' gain and band edges are the ac bench's nominal figures, and their supply current is
 the model bench's reading at code 7.
 

@@ -73,7 +73,7 @@ and while rst is high, so the system can mark every sample that an overload or a
 ## Results
 
 Every figure below was printed by `signoff run signoff/bioamp.toml` in the CI run (`.ci/run`) of
-commit 3fb2753 on a clean clone. All five leaf cells are their extracted layouts (capacitance
+commit 2be50cc on a clean clone. All five leaf cells are their extracted layouts (capacitance
 only, document Layout). The model rows come from the model with its parameters from the model
 bench at the same corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff
 (1.98 V, 70 C, low R and C). Rows with mismatch give the worst of 20 fixed-seed samples a corner.
@@ -151,8 +151,9 @@ tt against -84.9 mV to -85.1 mV expected from 100 times the input at release, an
 -81.3 mV against -85.4 mV to -85.5 mV at ff, where part of the shift has already drained through
 the faster pseudo-resistors within the averaging period.
 
-The CI run took 38.5 minutes on 8 cores, more than the 30 minutes that CI aims at: the bioamp
-configuration's benches took 32 minutes and its planted faults 4 minutes. With every cell
+The CI run took 37.9 minutes on 8 cores, more than the 30 minutes that CI aims at: the bioamp
+configuration's benches took 31.7 minutes and its planted faults 4.0 minutes, and the five cells'
+own configurations, three at a time, took under a minute. With every cell
 extracted each simulation takes about a fifth longer than with only the ota extracted (the
 benches took 27 minutes in the CI run of 3128d2f), and the rows' mismatch samples fix the number
 of runs.

@@ -24,7 +24,7 @@ subhertzbioamp is a one-channel biopotential front end for ECG and EEG electrode
 | elp, eln | analog | in | see Electrode offset | Electrode pair, coupled to the OTA inputs through Cin. |
 | vref | analog | in | see Operating conditions | Reference for the OTA inputs and output, with no DC load. While en is low it recharges the coupling network through the reset switches. |
 | ibias | analog | out | see Operating conditions | Bias reference, drawn out of the pin to vss by the system. With en low the macro ties ibias to vdd, so the system must turn its sink off (see Standby and ibias). |
-| en | digital | in | vss or vdd | High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. The reset is held for about 160 us after en rises (see Power-up and restore on en). |
+| en | digital | in | vss or vdd | High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. The reset is held for about 190 us after en rises (see Power-up and restore on en). |
 | fast | digital | in | vss or vdd | High enables fast restore after an overload. Low leaves the recovery to the pseudo-resistors (see Fast restore). |
 | trim3 to trim0 | digital | in | vss or vdd | Tail trim code. Code 7 gives 1.0 uA of tail. |
 | out | analog | out | see Output | Follower output to the ADC sampling switch. |
@@ -50,63 +50,86 @@ The benches run at these corners.
 
 ## Electrical characteristics
 
-Every figure in this datasheet was printed by the sign-off run in build/signoff/bioamp (the macro) and build/signoff/ota (the drawn ota alone), on a checkout of commit 3128d2f, with uncommitted changes in the work tree. signoff's verdict was PASS for the macro and PASS for the ota. Rows with mismatch give the worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for an upper limit and the nearest a limit for a two-sided row. A row swept over several points gives its worst point in the same way, or each point's figure in the order of its description where it has no limit. A blank cell is a corner the row does not cover. The status is signoff's, and a row in the pending list is open.
+Every figure in this datasheet was printed by the sign-off run in build/signoff/bioamp (the macro) and by the runs of the drawn cells alone in build/signoff, on a checkout of commit 2be50cc. signoff's verdict was PASS for the macro and PASS for each drawn cell. Rows with mismatch give the worst fixed-seed sample at each corner: the lowest for a lower limit, the highest for an upper limit and the nearest a limit for a two-sided row. A row swept over several points gives its worst point in the same way, or each point's figure in the order of its description where it has no limit. A blank cell is a corner the row does not cover. The status is signoff's, and a row in the pending list is open.
 
 | row | description | limit | unit | tt | ss | ff | status | source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | 40 Hz tone gain from the electrodes to the sampled follower output, transient | 39.5 to 40.5 | dB | 39.88 |  |  | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| function | 40 Hz tone gain from the electrodes to the sampled follower output, transient | 39.5 to 40.5 | dB | 39.88 | 39.88 | 39.89 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| gain | Gain at 100 Hz from the electrode pair to the follower output, no gain trim, AC | 39.5 to 40.5 | dB | 39.87 | 39.88 | 39.88 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| noise | Input-referred noise integrated from 1 Hz to 500 Hz, .noise | at most 6 | uVrms | 3.026 | 2.978 | 3.143 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| f_low | High-pass -3 dB corner, AC | at most 3 | Hz | 0.01074 | 0.001929 | 0.8842 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| f_high | Upper -3 dB corner, AC | at least 2000 | Hz | 3459 | 3210 | 3517 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| thd | THD at the follower output for a 2 mVpp 40 Hz differential input over four tone periods | at most 1 | % | 0.005570 | 0.004520 | 0.02667 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| idd | Supply current with the trim at mid code, transistors | at most 5 | uA | 2.422 |  |  | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| trim | Supply current error from 2.5 uA after the production trim, 27 C and 1.8 V (worst of 20 samples) | at most 6 | % | 1.328 | 1.449 | 1.275 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| trim_spread | Spread of the supply current error at mid code before trim, 27 C and 1.8 V (sigma of 20 samples) | reported (stretch) | % | 2.494 | 2.486 | 2.498 | reported (stretch) | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| trim_hold | Supply current error with the code trimmed at 27 C and 1.8 V (worst of 20 samples) | at most 6 | % | 1.328 | 2.447 | 1.112 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| pm_ota | Phase margin of the OTA's capacitive feedback loop | at least 60 | deg | 87.78 | 88.05 | 87.61 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| pm_fvf | Phase margin of the follower's local loop with the 2 pF sampling capacitor connected | at least 60 | deg | 80.73 | 81.61 | 79.83 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| startup | Bias start-up | at most 100 | us | 23.07 | 27.99 | 22.15 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| model_noise | Model integrated noise from 1 Hz to 500 Hz against the transistors | at most 20 | % | 2.294 | 2.187 | 11.01 | met | model |
-| cmrr | CMRR at 50 Hz in the worst mismatch sample (worst of 20 samples) | at least 60 (stretch) | dB | 80.45 | 83.06 | 66.53 | met (stretch) | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| noise_stretch | Input-referred noise from 1 Hz to 500 Hz, stretch | at most 4 (stretch) | uVrms | 3.026 | 2.978 | 3.143 | met (stretch) | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| recovery | Time until ota_out is back within 0.15 V of vref after a 50 mV step on either electrode | at most 1000 | ms | 201.0 | 201.8 | 128.8 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| recovery_300 | Time until ota_out is back within 0.15 V of vref after a 300 mV step on either electrode (worst of 20 samples) | at most 300 | ms | 213.5 | 214.0 | 140.8 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| dwell | Shortest dwell of fast restore, from a 50 mV electrode step until rst rises | at least 120 | ms | 200.9 | 201.6 | 128.6 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| ota_dc_gain | OTA open-loop DC gain, lowest over the output swing of vref plus or minus 0.12 V | at least 85 | dB | 92.94 | 92.28 | 91.48 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| out_centre | Distance of ota_out's mean from vref over the tone window | at most 20 | mV | 0.4348 | 0.7936 | 0.5422 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| standby | Supply current with en low and the ibias sink off | at most 10 | nA | 1.816 | 1.620 | 3.275 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| pm_reset | Phase margin of the ota in unity gain during the reset | at least 45 | deg | 51.39 | 50.34 | 50.30 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| wake | From en rising until ota_out stays within 0.12 V of vref (worst of 20 samples) | at most 1000 | us | 12.21 | 26.02 | 2.586 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| restore | From en rising after a 100 us low pulse until ota_out stays within 0.12 V of vref (worst of 20 samples) | at most 1000 | us | 0 | 0 | 0 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| gain_mismatch | Gain at 100 Hz from the electrode pair to the follower output, AC (worst of 20 samples) | 39.5 to 40.5 | dB | 39.86 | 39.87 | 39.87 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| ota_offset | Distance of ota_out from vref at the operating point with en high and code 7 (worst of 20 samples) | at most 20 | mV | 4.432 | 3.343 | 3.337 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| model_gain | Model gain at 100 Hz from the block parameters at the corner | reported (stretch) | dB | 39.93 | 39.92 | 39.94 | reported (stretch) | model |
-| model_f_low | Model high-pass corner | reported (stretch) | Hz | 0.009949 | 0.002129 | 0.8895 | reported (stretch) | model |
-| model_f_high | Model upper corner | reported (stretch) | Hz | 3390 | 3162 | 3449 | reported (stretch) | model |
-| model_noise_uvrms | Model input-referred noise from 1 Hz to 500 Hz, the terms ngspice simulates | reported (stretch) | uVrms | 2.957 | 2.913 | 3.490 | reported (stretch) | model |
-| model_junction_noise | Model estimate of the switch junctions' noise from 1 Hz to 500 Hz | reported (stretch) | uVrms | 0.2188 | 0.08015 | 2.386 | reported (stretch) | model |
-| model_aliased_noise | Model estimate of the noise that 2 kS/s sampling folds into 1 Hz to 500 Hz | reported (stretch) | uVrms | 3.995 | 3.670 | 4.321 | reported (stretch) | model |
-| model_supply | Model supply current at code 7 | reported (stretch) | uA | 2.422 | 2.398 | 2.433 | reported (stretch) | model |
-| window | Least distance of a window edge, as ovl switches (worst of 20 samples) | at least 0 | mV | 26.79 | 19.59 | 4.284 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| no_false_restore | Restores during a beat train (r at 3 mV, then an inverted 5 mV beat) (worst of 20 samples) | at most 0 | restores | 0 | 0 | 0 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| ovl_mark | Samples at any phase of the 2 kS/s clock taken while ota_out is outside the window or rst is high with ovl low | at most 0 | samples | 0 | 0 | 0 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| ovl_response | Time from a 300 mV electrode step until ovl rises | at most 20 | us | 8.783 | 10.76 | 6.935 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| range | THD at the follower output for a 6 mVpp 40 Hz differential input over four tone periods | at most 1 | % | 0.08468 | 0.2675 | 0.5443 | met | transistors: extracted ota, schematic bias, coupling, fvf and detector |
-| range_sweep | THD of larger tones, reported (amplitude 7 / 8) | reported (stretch) | % | 0.3120 / 0.9358 | 0.8843 / 1.932 | 1.087 / 2.150 | reported (stretch) | transistors: extracted ota, schematic bias, coupling, fvf and detector |
+| function_tt | 40 Hz tone gain from the electrodes to the sampled follower output, transient | 39.5 to 40.5 | dB | 39.91 |  |  | met | transistors: every cell extracted from its layout |
+| function | 40 Hz tone gain from the electrodes to the sampled follower output, transient | 39.5 to 40.5 | dB | 39.91 | 39.91 | 39.95 | met | transistors: every cell extracted from its layout |
+| gain | Gain at 100 Hz from the electrode pair to the follower output, no gain trim, AC | 39.5 to 40.5 | dB | 39.90 | 39.90 | 39.91 | met | transistors: every cell extracted from its layout |
+| noise | Input-referred noise integrated from 1 Hz to 500 Hz, .noise | at most 6 | uVrms | 3.022 | 2.976 | 3.147 | met | transistors: every cell extracted from its layout |
+| f_low | High-pass -3 dB corner, AC | at most 3 | Hz | 0.01011 | 0.001824 | 0.8699 | met | transistors: every cell extracted from its layout |
+| f_high | Upper -3 dB corner, AC | at least 2000 | Hz | 3418 | 3174 | 3465 | met | transistors: every cell extracted from its layout |
+| thd | THD at the follower output for a 2 mVpp 40 Hz differential input over four tone periods | at most 1 | % | 0.004220 | 0.003350 | 0.08269 | met | transistors: every cell extracted from its layout |
+| idd | Supply current with the trim at mid code, transistors | at most 5 | uA | 2.423 |  |  | met | transistors: every cell extracted from its layout |
+| trim | Supply current error from 2.5 uA after the production trim, 27 C and 1.8 V (worst of 20 samples) | at most 6 | % | 0.9674 | 1.095 | 0.9106 | met | transistors: every cell extracted from its layout |
+| trim_spread | Spread of the supply current error at mid code before trim, 27 C and 1.8 V (sigma of 20 samples) | reported (stretch) | % | 2.450 | 2.436 | 2.459 | reported (stretch) | transistors: every cell extracted from its layout |
+| trim_hold | Supply current error with the code trimmed at 27 C and 1.8 V (worst of 20 samples) | at most 6 | % | 0.9674 | 1.917 | 1.127 | met | transistors: every cell extracted from its layout |
+| pm_ota | Phase margin of the OTA's capacitive feedback loop | at least 60 | deg | 87.81 | 88.07 | 87.65 | met | transistors: every cell extracted from its layout |
+| pm_fvf | Phase margin of the follower's local loop with the 2 pF sampling capacitor connected | at least 60 | deg | 81.17 | 81.96 | 80.37 | met | transistors: every cell extracted from its layout |
+| startup | Bias start-up | at most 100 | us | 22.60 | 47.22 | 12.23 | met | transistors: every cell extracted from its layout |
+| model_noise | Model integrated noise from 1 Hz to 500 Hz against the transistors | at most 20 | % | 2.451 | 2.211 | 9.576 | met | model |
+| cmrr | CMRR at 50 Hz in the worst mismatch sample (worst of 20 samples) | at least 60 (stretch) | dB | 79.12 | 81.41 | 66.21 | met (stretch) | transistors: every cell extracted from its layout |
+| noise_stretch | Input-referred noise from 1 Hz to 500 Hz, stretch | at most 4 (stretch) | uVrms | 3.022 | 2.976 | 3.147 | met (stretch) | transistors: every cell extracted from its layout |
+| recovery | Time until ota_out is back within 0.15 V of vref after a 50 mV step on either electrode | at most 1000 | ms | 213.6 | 213.0 | 137.9 | met | transistors: every cell extracted from its layout |
+| recovery_300 | Time until ota_out is back within 0.15 V of vref after a 300 mV step on either electrode (worst of 20 samples) | at most 300 | ms | 232.2 | 231.5 | 160.5 | met | transistors: every cell extracted from its layout |
+| dwell | Shortest dwell of fast restore, from a 50 mV electrode step until rst rises | at least 120 | ms | 213.6 | 213.0 | 137.8 | met | transistors: every cell extracted from its layout |
+| ota_dc_gain | OTA open-loop DC gain, lowest over the output swing of vref plus or minus 0.12 V | at least 85 | dB | 92.92 | 92.22 | 91.49 | met | transistors: every cell extracted from its layout |
+| out_centre | Distance of ota_out's mean from vref over the tone window | at most 20 | mV | 0.06640 | 0.06380 | 3.965 | met | transistors: every cell extracted from its layout |
+| standby | Supply current with en low and the ibias sink off | at most 10 | nA | 1.805 | 1.631 | 2.751 | met | transistors: every cell extracted from its layout |
+| pm_reset | Phase margin of the ota in unity gain during the reset | at least 45 | deg | 52.01 | 50.95 | 50.95 | met | transistors: every cell extracted from its layout |
+| wake | From en rising until ota_out stays within 0.12 V of vref (worst of 20 samples) | at most 1000 | us | 11.86 | 30.08 | 1.916 | met | transistors: every cell extracted from its layout |
+| restore | From en rising after a 100 us low pulse until ota_out stays within 0.12 V of vref (worst of 20 samples) | at most 1000 | us | 0 | 0 | 0 | met | transistors: every cell extracted from its layout |
+| gain_mismatch | Gain at 100 Hz from the electrode pair to the follower output, AC (worst of 20 samples) | 39.5 to 40.5 | dB | 39.89 | 39.89 | 39.90 | met | transistors: every cell extracted from its layout |
+| ota_offset | Distance of ota_out from vref at the operating point with en high and code 7 (worst of 20 samples) | at most 20 | mV | 5.485 | 4.040 | 4.235 | met | transistors: every cell extracted from its layout |
+| model_gain | Model gain at 100 Hz from the block parameters at the corner | reported (stretch) | dB | 39.97 | 39.94 | 40.04 | reported (stretch) | model |
+| model_f_low | Model high-pass corner | reported (stretch) | Hz | 0.005841 | 0.001250 | 0.8909 | reported (stretch) | model |
+| model_f_high | Model upper corner | reported (stretch) | Hz | 3365 | 3144 | 3393 | reported (stretch) | model |
+| model_noise_uvrms | Model input-referred noise from 1 Hz to 500 Hz, the terms ngspice simulates | reported (stretch) | uVrms | 2.947 | 2.910 | 3.448 | reported (stretch) | model |
+| model_junction_noise | Model estimate of the switch junctions' noise from 1 Hz to 500 Hz | reported (stretch) | uVrms | 0.2467 | 0.09467 | 2.245 | reported (stretch) | model |
+| model_aliased_noise | Model estimate of the noise that 2 kS/s sampling folds into 1 Hz to 500 Hz | reported (stretch) | uVrms | 3.163 | 2.841 | 3.511 | reported (stretch) | model |
+| model_adc_noise | Model estimate of what the ADC sees: the in-band noise and the noise that 2 kS/s sampling folds in | reported (stretch) | uVrms | 4.323 | 4.067 | 4.921 | reported (stretch) | model |
+| aliased_noise | The macro's .noise output density integrated over every band that 2 kS/s sampling folds into 1 Hz to 500 Hz | reported (stretch) | uVrms | 3.259 | 2.920 | 3.621 | reported (stretch) | model |
+| adc_noise | In-band noise and aliased_noise added in power, from the macro's .noise | reported (stretch) | uVrms | 4.444 | 4.169 | 4.797 | reported (stretch) | model |
+| model_supply | Model supply current at code 7 | reported (stretch) | uA | 2.422 | 2.398 | 2.432 | reported (stretch) | model |
+| window | Least distance of a window edge, as ovl switches (worst of 20 samples) | at least 0 | mV | 22.09 | 20.42 | 19.21 | met | transistors: every cell extracted from its layout |
+| no_false_restore | Restores during a beat train (r at 3 mV, then an inverted 5 mV beat) (worst of 20 samples) | at most 0 | restores | 0 | 0 | 0 | met | transistors: every cell extracted from its layout |
+| ovl_mark | Samples at any phase of the 2 kS/s clock taken while ota_out is outside the window or rst is high with ovl low | at most 0 | samples | 0 | 0 | 0 | met | transistors: every cell extracted from its layout |
+| ovl_response | Time from a 300 mV electrode step until ovl rises | at most 20 | us | 10.88 | 15.73 | 7.128 | met | transistors: every cell extracted from its layout |
+| range | THD at the follower output for a 6 mVpp 40 Hz differential input over four tone periods | at most 1 | % | 0.09117 | 0.2998 | 0.5075 | met | transistors: every cell extracted from its layout |
+| range_sweep | THD of larger tones, reported (amplitude 7 / 8) | reported (stretch) | % | 0.3405 / 0.9791 | 0.9478 / 2.024 | 1.077 / 2.224 | reported (stretch) | transistors: every cell extracted from its layout |
 
-The drawn ota is also judged alone, in its own run.
+Each drawn cell is also judged alone, in a run of its own configuration in signoff (ota.toml, fvf.toml, coupling.toml, bias.toml and detector.toml).
 
-| row | description | limit | figure | status | source |
+| cell | row | description | limit | figure | status |
 |---|---|---|---|---|---|
-| ota_dc_gain | Drawn OTA's open-loop DC gain | at least 85 | 92.94 / 92.28 / 91.48 dB at tt / ss / ff | met | extracted ota |
-| area | Area of the drawn cell |  | 11569 um2 |  | extracted ota |
-| wiring | Wiring capacitance found by extraction |  | 1635 fF |  | extracted ota |
-| drc | DRC |  | no violation | pass | extracted ota |
-| lvs | LVS against the schematic |  | 64 devices and 8 ports match | pass | extracted ota |
+| ota | ota_dc_gain | Drawn OTA's open-loop DC gain | at least 85 | 92.94 / 92.28 / 91.48 dB at tt / ss / ff | met |
+|  | area | Area of the drawn cell |  | 11569 um2 |  |
+|  | wiring | Wiring capacitance found by extraction |  | 1635 fF |  |
+|  | drc | DRC |  | no violation | pass |
+|  | lvs | LVS against the schematic |  | 64 devices and 8 ports match | pass |
+| fvf | pm_fvf | Phase margin of the drawn follower's local loop broken at the m2 gate | at least 60 | 81.03 / 81.85 / 80.21 deg at tt / ss / ff | met |
+|  | area | Area of the drawn cell |  | 6764 um2 |  |
+|  | wiring | Wiring capacitance found by extraction |  | 300.7 fF |  |
+|  | drc | DRC |  | no violation | pass |
+|  | lvs | LVS against the schematic |  | 19 devices and 6 ports match | pass |
+| coupling | gain | Macro's gain at 100 Hz with the drawn coupling network | 39.5 to 40.5 | 39.90 / 39.90 / 39.91 dB at tt / ss / ff | met |
+|  | area | Area of the drawn cell |  | 56401 um2 |  |
+|  | wiring | Wiring capacitance found by extraction |  | 2947 fF |  |
+|  | drc | DRC |  | no violation | pass |
+|  | lvs | LVS against the schematic |  | 209 devices and 12 ports match | pass |
+| bias | startup | Bias start-up with the drawn bias block | at most 100 | 21.88 / 27.14 / 11.61 us at tt / ss / ff | met |
+|  | area | Area of the drawn cell |  | 6865 um2 |  |
+|  | wiring | Wiring capacitance found by extraction |  | 849.1 fF |  |
+|  | drc | DRC |  | no violation | pass |
+|  | lvs | LVS against the schematic |  | 103 devices and 16 ports match | pass |
+| detector | window | Drawn detector's least distance of a window edge inside the band from the largest in-range output to the follower's clip | at least 0 | 33.01 / 42.39 / 29.70 mV at tt / ss / ff | met |
+|  | area | Area of the drawn cell |  | 14382 um2 |  |
+|  | wiring | Wiring capacitance found by extraction |  | 1244 fF |  |
+|  | drc | DRC |  | no violation | pass |
+|  | lvs | LVS against the schematic |  | 94 devices and 12 ports match | pass |
 
-The DRC run notes that density rules run only on cells with density = true and antenna rules are not run.
+The DRC runs note that density rules run only on cells with density = true and antenna rules are not run.
 
 ## Output
 
@@ -124,9 +147,9 @@ The range row gives the THD at out for a 6 mVpp 40 Hz differential tone, which s
 
 | corner | THD at 6 mVpp (%) | THD at 7 mVpp (%) | THD at 8 mVpp (%) | largest amplitude |
 |---|---|---|---|---|
-| tt | 0.0847 | 0.312 | 0.936 | 8 mVpp or more |
-| ss | 0.268 | 0.884 | 1.93 | 7.16 mVpp |
-| ff | 0.544 | 1.09 | 2.15 | 6.88 mVpp |
+| tt | 0.0912 | 0.340 | 0.979 | 8 mVpp or more |
+| ss | 0.300 | 0.948 | 2.02 | 7.07 mVpp |
+| ff | 0.508 | 1.08 | 2.22 | 6.90 mVpp |
 
 ## Electrode offset
 
@@ -136,25 +159,25 @@ The restore bench steps elp by 300 mV in either polarity, which rails ota_out, a
 
 ## Standby and ibias
 
-With en low every bias branch is off. The standby row gives 1.620 nA to 3.275 nA from vdd over the corners, with the bench's ibias sink off and its 1 Gohm at ibias included (at most 10 nA).
+With en low every bias branch is off. The standby row gives 1.631 nA to 2.751 nA from vdd over the corners, with the bench's ibias sink off and its 1 Gohm at ibias included (at most 10 nA).
 
 While en is low the macro ties ibias to vdd, so the system must turn its 100 nA sink off whenever en is low. With the sink left on, the standby bench reads 101.6 nA to 102.0 nA from vdd.
 
 ## Power-up and restore on en
 
-Hold en low for 1 ms after vdd and vref are valid. When en rises the bias starts within 27.99 us (row startup, worst corner), and rst keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over the samples of the wake and restore benches, rst is released 157 us to 172 us at tt, 161 us to 176 us at ss and 123 us to 133 us at ff after en rises.
+Hold en low for 1 ms after vdd and vref are valid. When en rises the bias starts within 47.22 us (row startup, worst corner), and rst keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over the samples of the wake and restore benches, rst is released 181 us to 199 us at tt, 181 us to 200 us at ss and 147 us to 160 us at ff after en rises.
 
-The en pin can also be tied to vdd. A power-on reset then raises rst with the supply, and the timer releases it as it does after en rises. In the wake bench's third case, with en tied to vdd through a 10 us supply ramp, rst is released 117 us to 129 us at tt, 123 us to 135 us at ss and 84.5 us to 92.9 us at ff after the end of the ramp.
+The en pin can also be tied to vdd. A power-on reset then raises rst with the supply, and the timer releases it as it does after en rises. In the wake bench's third case, with en tied to vdd through a 10 us supply ramp, rst is released 125 us to 140 us at tt, 130 us to 146 us at ss and 91.9 us to 102 us at ff after the end of the ramp.
 
-The wake row reads 26.02 us over its three cases and the restore row 0 us at worst (at most 1000 us each). After an electrode step, a low pulse of 100 us or more on en restores the channel, as fast restore does by itself (see Fast restore).
+The wake row reads 30.08 us over its three cases and the restore row 0 us at worst (at most 1000 us each). After an electrode step, a low pulse of 100 us or more on en restores the channel, as fast restore does by itself (see Fast restore).
 
 Every reset, whether from en, the power-on reset or fast restore, stores the electrodes' differential input at the instant rst falls. With a signal present, the baseline of ota_out (and so of out) therefore moves by minus 100 times that input, and the shift drains only through the pseudo-resistors. The restore bench's third case, reported only, drives en low for 20 us under the 2 mVpp 40 Hz tone and compares the mean shift of ota_out over the next tone period with that prediction. The table spans the 20 samples at each corner, and the difference is the measured shift minus the expected one in the sample where the two differ most.
 
 | corner | shift (mV) | expected (mV) | largest difference (mV) |
 |---|---|---|---|
-| tt | -85.6 to -83.5 | -85.4 to -85.2 | 1.79 |
-| ss | -85.8 to -83.6 | -85.3 to -85.2 | 1.64 |
-| ff | -79.4 to -75.6 | -85.8 to -85.7 | 10.1 |
+| tt | -85.6 to -83.0 | -85.1 to -84.9 | 1.96 |
+| ss | -85.7 to -83.1 | -85.1 to -84.8 | 1.88 |
+| ff | -81.3 to -78.0 | -85.5 to -85.4 | 7.47 |
 
 ## Fast restore
 
@@ -164,21 +187,21 @@ The window bench ramps ota_out through both edges and back with fast low. It rea
 
 | corner | low edge (mV) | low release (mV) | low clip (mV) | high edge (mV) | high release (mV) | high clip (mV) | dwell (ms) |
 |---|---|---|---|---|---|---|---|
-| tt | -409 to -387 | -75.0 to -46.8 | -439 to -435 | 500 to 565 | 55.2 to 126 | 594 to 617 | 186.7 to 213.4 |
-| ss | -358 to -336 | -67.8 to -39.6 | -405 to -403 | 627 to 687 | 51.9 to 121 | 706 to 730 | 187.7 to 214.0 |
-| ff | -486 to -457 | -87.0 to -58.2 | -492 to -486 | 330 to 396 | 54.7 to 123 | 459 to 481 | 100.4 to 140.8 |
+| tt | -415 to -394 | -69.7 to -54.1 | -438 to -435 | 528 to 565 | 82.9 to 121 | 595 to 618 | 193.3 to 232.2 |
+| ss | -372 to -352 | -68.5 to -52.6 | -406 to -403 | 653 to 688 | 82.2 to 119 | 707 to 730 | 192.7 to 231.5 |
+| ff | -470 to -450 | -73.9 to -58.3 | -492 to -485 | 364 to 400 | 84.0 to 120 | 459 to 481 | 107.6 to 160.6 |
 
-The window row, the least distance of an edge or a release inside its band, reads 26.79 mV at tt, 19.59 mV at ss and 4.284 mV at ff (at least 0 mV). The detector draws 42.1 nA to 50.4 nA from vdd with ota_out at vref.
+The window row, the least distance of an edge or a release inside its band, reads 22.09 mV at tt, 20.42 mV at ss and 19.21 mV at ff (at least 0 mV). The detector draws 42.8 nA to 49.0 nA from vdd with ota_out at vref.
 
-After a 50 mV step on either electrode, in either polarity, ota_out is back within 0.15 V of vref 201.0 ms at tt, 201.8 ms at ss and 128.8 ms at ff after the step (row recovery, at most 1000 ms). After a 300 mV step it takes 213.5 ms at tt, 214.0 ms at ss and 140.8 ms at ff at worst over 20 samples (row recovery_300, at most 300 ms). The shortest dwell after a 50 mV step is 200.9 ms at tt, 201.6 ms at ss and 128.6 ms at ff (row dwell, at least 120 ms, which is longer than the widest QRS complex).
+After a 50 mV step on either electrode, in either polarity, ota_out is back within 0.15 V of vref 213.6 ms at tt, 213.0 ms at ss and 137.9 ms at ff after the step (row recovery, at most 1000 ms). After a 300 mV step it takes 232.2 ms at tt, 231.5 ms at ss and 160.5 ms at ff at worst over 20 samples (row recovery_300, at most 300 ms). The shortest dwell after a 50 mV step is 213.6 ms at tt, 213.0 ms at ss and 137.8 ms at ff (row dwell, at least 120 ms, which is longer than the widest QRS complex).
 
-The no_false_restore row, the restores during a beat train and two tones, reads 0 at tt, 0 at ss and 0 at ff at worst over 20 samples (at most 0). The ovl_response row, from a 300 mV step until ovl rises, reads 8.783 us at tt, 10.76 us at ss and 6.935 us at ff (at most 20 us). The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, reads 0 at tt, 0 at ss and 0 at ff (at most 0).
+The no_false_restore row, the restores during a beat train and two tones, reads 0 at tt, 0 at ss and 0 at ff at worst over 20 samples (at most 0). The ovl_response row, from a 300 mV step until ovl rises, reads 10.88 us at tt, 15.73 us at ss and 7.128 us at ff (at most 20 us). The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, reads 0 at tt, 0 at ss and 0 at ff (at most 0).
 
 With fast low the pseudo-resistors alone return the channel, in seconds at tt and minutes at ss (design note Recovery after an electrode step).
 
 ## Noise
 
-The noise row (2.978 uVrms to 3.143 uVrms over the corners) is the continuous .noise figure. It leaves out the shot noise of the junctions on inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not simulate it. The model estimates that share. The model's rows above give two estimates beside the transistors' figure: model estimate of the switch junctions' noise from 1 Hz to 500 Hz (0.08015 uVrms to 2.386 uVrms) and model estimate of the noise that 2 kS/s sampling folds into 1 Hz to 500 Hz (3.670 uVrms to 4.321 uVrms). The second applies to the sampled output, which the continuous .noise does not show.
+The noise row (2.976 uVrms to 3.147 uVrms over the corners) is the continuous .noise figure. It leaves out the shot noise of the junctions on inp and inn (the pseudo-resistor elements and the reset switches), because ngspice does not simulate it. The model estimates that share. The model's rows above give two estimates beside the transistors' figure: model estimate of the switch junctions' noise from 1 Hz to 500 Hz (0.09467 uVrms to 2.245 uVrms) and model estimate of the noise that 2 kS/s sampling folds into 1 Hz to 500 Hz (2.841 uVrms to 3.511 uVrms). The second applies to the sampled output, which the continuous .noise does not show. The ADC sees the in-band noise and the folded noise added in power, which the model estimates at 4.067 uVrms to 4.921 uVrms over the corners (model_adc_noise), beside 4.169 uVrms to 4.797 uVrms from the macro's .noise integrated over the same folded bands (adc_noise).
 
 ## Typical curves
 
@@ -186,9 +209,9 @@ The noise row (2.978 uVrms to 3.143 uVrms over the corners) is the continuous .n
 
 *Figure 1. Gain and phase from the electrode pair to out against frequency at tt, from the model with the parameters of the model bench (make plots).*
 
-![Input-referred noise density at tt: the transistors' (extracted ota, schematic bias, coupling and follower) and the model's fit (make plots)](plots/noise.png)
+![Input-referred noise density at tt: the transistors' (every cell extracted from its layout) and the model's fit (make plots)](plots/noise.png)
 
-*Figure 2. Input-referred noise density at tt: the transistors' (extracted ota, schematic bias, coupling and follower) and the model's fit (make plots).*
+*Figure 2. Input-referred noise density at tt: the transistors' (every cell extracted from its layout) and the model's fit (make plots).*
 
 ![Supply current against the trim code at tt: the transistors at codes 0, 7 and 15 and the model's line (make plots)](plots/supply.png)
 
@@ -202,6 +225,22 @@ The noise row (2.978 uVrms to 3.143 uVrms over the corners) is the continuous .n
 
 *Figure 5. The model's 10 s record of a 2 mVpp 40 Hz tone at out at tt (make record).*
 
-![The drawn ota, plotted from its GDS](layout.png)
+![The drawn cell ota, plotted from its GDS (11569 um2)](layout.png)
 
-*Figure 6. The drawn ota, plotted from its GDS.*
+*Figure 6. The drawn cell ota, plotted from its GDS (11569 um2).*
+
+![The drawn cell fvf, plotted from its GDS (6764 um2)](layout_fvf.png)
+
+*Figure 7. The drawn cell fvf, plotted from its GDS (6764 um2).*
+
+![The drawn cell coupling, plotted from its GDS (56401 um2)](layout_coupling.png)
+
+*Figure 8. The drawn cell coupling, plotted from its GDS (56401 um2).*
+
+![The drawn cell bias, plotted from its GDS (6865 um2)](layout_bias.png)
+
+*Figure 9. The drawn cell bias, plotted from its GDS (6865 um2).*
+
+![The drawn cell detector, plotted from its GDS (14382 um2)](layout_detector.png)
+
+*Figure 10. The drawn cell detector, plotted from its GDS (14382 um2).*
