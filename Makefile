@@ -29,6 +29,7 @@ layout: $(LAYOUTS)
 # every block's script writes its cell and the kit's generated devices into
 # build/layout, whose hashed names keep the blocks apart
 build/layout/ota.mag: layout/quad.tcl layout/mirror.tcl
+build/layout/ota.mag build/layout/fvf.mag build/layout/coupling.mag: layout/paint.tcl
 
 build/layout/%.mag: layout/%.tcl xschem/sizes.json
 	@mkdir -p build/layout
