@@ -85,8 +85,8 @@ end
 set half = "$&half_supply"
 
 * a sample every 10 us from 2 ms covers 50 phases of the 2 kS/s clock. The 20 us after each
-* step are left out, because the comparators take up to 11 us to answer a step (row
-* ovl_response holds that time).
+* step are left out, because the comparators take up to 20 us to answer a step (row
+* ovl_response holds that time for the first one).
 linearize v(xfixture.xdut.ota_out) v(xfixture.xdut.rst) v(xfixture.ovl) v(xfixture.xdut.xdetector.edge_low) v(xfixture.xdut.xdetector.edge_high)
 let outside = (v(xfixture.xdut.ota_out) lt v(xfixture.xdut.xdetector.edge_low)) | (v(xfixture.xdut.ota_out) gt v(xfixture.xdut.xdetector.edge_high))
 let answering = ((time ge 3m) & (time lt 3.02m)) | ((time ge 63m) & (time lt 63.02m))

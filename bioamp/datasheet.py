@@ -55,7 +55,9 @@ PINS = (
      "ibias to vdd, so the system must turn its sink off (see Standby and ibias)."),
     ("en", "digital", "in", "vss or vdd",
      "High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. "
-     "The reset is held for about {reset_us} us after en rises (see Power-up and restore on en)."),
+     "The reset is held for about {reset_us} us after en rises. Hold en low until "
+     f"{EN_HOLD_MS} ms after vdd and vref are valid, because with en tied to vdd the power-on "
+     "reset centres the channel only for a fast supply ramp (see Power-up and restore on en)."),
     ("fast", "digital", "in", "vss or vdd",
      "High enables fast restore after an overload. Low leaves the recovery to the "
      "pseudo-resistors (see Fast restore)."),
@@ -63,9 +65,12 @@ PINS = (
      "Tail trim code. Code 7 gives 1.0 uA of tail."),
     ("out", "analog", "out", "see Output", "Follower output to the ADC sampling switch."),
     ("ovl", "digital", "out", "vss or vdd",
-     "High from the moment ota_out leaves the overload window until it is back near vref, and "
-     "while rst is high, so the system can mark every sample that an overload or a restore "
-     "spoils (see Fast restore)."),
+     "High while ota_out is beyond a window edge or rst is high, and held until ota_out is "
+     "back near vref (see Fast restore). At ss the OTA compresses before ota_out reaches the "
+     "high edge, so an overload that leaves ota_out between the largest in-range output and "
+     "that edge spoils samples with ovl low, and fast restore does not start. As ota_out comes "
+     "back slowly through a release, ovl can toggle several times within tens of "
+     "microseconds before it stays low, at tt, ss and ff alike."),
 )
 
 
@@ -746,10 +751,13 @@ def power_up_section(run, rows, corners, restore_worst):
         f"keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over "
         f"the samples of the wake and restore benches, rst is released {released} after en rises.",
         "",
-        f"The en pin can also be tied to vdd. A power-on reset then raises rst with the supply, and "
-        f"the timer releases it as it does after en rises. In the wake bench's third case, with en "
-        f"tied to vdd through a 10 us supply ramp, rst is released {tied_text} after the end of the "
-        f"ramp.",
+        f"With en tied to vdd, a power-on reset couples the rise of en into rst in proportion to "
+        f"its slope, and the timer releases rst as it does after en rises. This centres the channel "
+        f"only for a supply ramp as fast as the wake bench's 10 us. In the wake bench's third case, "
+        f"with en tied to vdd through that ramp, rst is released {tied_text} after the end of the "
+        f"ramp. On ramps of 300 us and 1 ms rst rises too little for the reset switches to centre "
+        f"inp and inn, so the channel starts off centre and returns through the "
+        f"pseudo-resistors, in seconds at tt and minutes at ss.",
         "",
         f"The wake row reads {number(wake_worst)} us over its three cases and the restore row "
         f"{number(restore_worst)} us at worst (at most {wake['spec']['max']:g} us each)"
@@ -817,9 +825,10 @@ def fast_restore_section(run, rows, statuses, corners):
     return [
         "## Fast restore",
         "",
-        "With fast high, a detector on ota_out restores the channel after an overload without the "
-        "system's help. Two window comparators trip when ota_out leaves the window, whose edges "
-        "are replicas of the follower's own limits, so that they track its clip over the corners. "
+        "With fast high, a detector on ota_out restores the channel without the system's help "
+        "once an overload takes ota_out out of the window. Two window comparators trip when "
+        "ota_out leaves the window, whose edges are replicas of the follower's own limits, so "
+        "that they track its clip over the corners. "
         "A comparator that has tripped holds until ota_out is back near vref. A dwell timer "
         "restarts whenever the comparators let go, and when it ends the detector raises rst and "
         "restarts the reset timer, so the OTA stores its offset again as after en rises. The ovl "
@@ -844,8 +853,9 @@ def fast_restore_section(run, rows, statuses, corners):
         "",
         f"The no_false_restore row, the restores during a beat train and two tones, reads "
         f"{at_corners(false_restore, corners)} at worst over {false_restore['samples']} samples "
-        f"({limit_text(false_restore['spec'])}). The ovl_response row, from a 300 mV step until ovl "
-        f"rises, reads {at_corners(response, corners, 'us')} ({limit_text(response['spec'])} us). "
+        f"({limit_text(false_restore['spec'])}). The ovl_response row, from a positive 300 mV step "
+        f"on elp until ovl rises, reads {at_corners(response, corners, 'us')} "
+        f"({limit_text(response['spec'])} us). A negative or a smaller step can take longer. "
         f"The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, "
         f"reads {at_corners(mark, corners)} ({limit_text(mark['spec'])})."
         + unmet_text([window, recovery, recovery_300, dwell, false_restore, response, mark], statuses),
@@ -1048,7 +1058,9 @@ def build(settings):
             ("temperature", f"{min(temperatures):g} C to {max(temperatures):g} C"),
             ("vref", f"{VREF_V} V"),
             ("ibias", "100 nA sunk by the system while en is high, off while en is low"),
-            ("load on out", "ADC sampling 2 kS/s onto 2 pF"),
+            ("load on out", "ADC sampling at 2 kS/s onto 2 pF, emptied between samples, with "
+             "250 us of acquisition (half the period) in every bench that clocks it. A 5 us "
+             "acquisition fails the tone gain and THD rows"),
         ]),
         "",
         "The benches run at these corners.",

@@ -231,3 +231,9 @@ sweeps of the follower alone and operating points of single devices, before it w
      - minor
      - ovl is high while ota_out is outside the window or rst is high.
      - ovl_mark bench, rows ovl_mark and ovl_response
+   * - F6
+     - At ss the OTA compresses short of the high edge, so an overload parked there spoils
+       samples with ovl low and starts no restore.
+     - moderate
+     - Open (design note Window edges of the overload detector).
+     - no bench

@@ -805,8 +805,10 @@ T {charges rst while the detector restores, beside MRU} 8040 50 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8100 300 0 0 {name=CPOR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 8100 270 0 1 {name=l183 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 8100 330 0 1 {name=l184 sig_type=std_logic lab=rst}
-T {power-on reset: about 0.4 pF against the 30 fF on rst as drawn, so every
-rise of en, also with en tied to a ramping supply, takes rst to 0.93 vdd.
+T {power-on reset: about 0.4 pF against the 30 fF on rst as drawn, so a fast
+rise of en, or en tied to a 10 us supply ramp, takes rst to 0.93 vdd.
+It couples in proportion to en's slope, so a supply ramp of 300 us or
+slower lifts rst too little for the reset switches to centre the inputs.
 At 0.87 vdd (0.2 pF) the lvt reset switches barely conducted at ss, 0 C,
 1.62 V and low passives, and the output woke 0.4 V off.
 MRC lets go of it once the delay has charged. Tied to en, not vdd,

@@ -1072,8 +1072,9 @@ C {devices/lab_pin.sym} 8520 -270 0 1 {name=l233 sig_type=std_logic lab=mog_mid}
 C {devices/lab_pin.sym} 8520 -330 0 1 {name=l234 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 8480 -300 0 0 {name=l235 sig_type=std_logic lab=outside}
 C {devices/lab_pin.sym} 8520 -300 0 1 {name=l236 sig_type=std_logic lab=vdd}
-T {ovl: outside the window or rst high, so every sample
-that an overload or a restore spoils is marked} 8440 -250 0 0 0.22 0.22 {}
+T {ovl: outside the window or rst high. At ss the ota
+compresses short of the high edge, and an overload
+that parks ota_out there leaves ovl low} 8440 -250 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8500 -50 0 0 {name=MOGPB
 L=0.5
 W=1

@@ -164,7 +164,8 @@ def bias():
     s.mos(8100, 0, "pfet_01v8", "MRR", p["sw_w"], p["sw_l"], dict(D="rst", G="restore_b", S="vdd", B="vdd"),
           "charges rst while the detector restores, beside MRU")
     s.cap(8100, 300, "CPOR", p["por_w"], p["por_l"], "en", "rst",
-          "power-on reset: about 0.4 pF against the 30 fF on rst as drawn, so every\\nrise of en, also with en tied to a ramping supply, takes rst to 0.93 vdd.\\n"
+          "power-on reset: about 0.4 pF against the 30 fF on rst as drawn, so a fast\\nrise of en, or en tied to a 10 us supply ramp, takes rst to 0.93 vdd.\\n"
+          "It couples in proportion to en's slope, so a supply ramp of 300 us or\\nslower lifts rst too little for the reset switches to centre the inputs.\\n"
           "At 0.87 vdd (0.2 pF) the lvt reset switches barely conducted at ss, 0 C,\\n1.62 V and low passives, and the output woke 0.4 V off.\\n"
           "MRC lets go of it once the delay has charged. Tied to en, not vdd,\\n"
           "because on vdd the charge it returns at the trip stepped the\\nbias current past the start-up bench's 2 % for 170 us")
@@ -329,7 +330,7 @@ def detector():
     gate_pair(s, 7300, -300, p, "MRG", ["armed", "fast"], "restore_b", "nand", "restore only with fast high")
     gate_pair(s, 8100, -300, p, "MRI", ["restore_b"], "restore", "inv")
     gate_pair(s, 8500, -300, p, "MOG", ["outside", "rst"], "ovl_b", "nor",
-              "ovl: outside the window or rst high, so every sample\\nthat an overload or a restore spoils is marked")
+              "ovl: outside the window or rst high. At ss the ota\\ncompresses short of the high edge, and an overload\\nthat parks ota_out there leaves ovl low")
     gate_pair(s, 9300, -300, p, "MOI", ["ovl_b"], "ovl", "inv")
     s.write(f"{out}/detector.sch")
 

@@ -33,3 +33,20 @@ that inside_high switches once outside_high crosses and a kick of tens of milliv
 it back, and wiring that keeps outside and above away from inside_high. It is open. Until then
 a glitch of under a microsecond can appear on ovl at the moment ota_out crosses the high edge,
 and the same glitch restarts the dwell, which does no harm to the restore.
+
+ovl also toggles as ota_out comes back slowly through the high release. The window bench with its
+maximum step cut from 2 us to 0.5 us (every cell extracted, no mismatch, commit 4c72cec) found
+these extra pulses of ovl at the high release, and none at the low one:
+
+====== ============ ========================== ======================================
+corner extra pulses from the first fall to the last ota_out at the release (mV from vref)
+====== ============ ========================== ======================================
+tt     3            1.9 us                     101.3 to 101.8
+ss     4            6.7 us                     98.6 to 100.6
+ff     1            0.9 us                     102.7 to 103.0
+====== ============ ========================== ======================================
+
+With the bench's own 2 us step none shows, so the window row never saw them. They fall where
+ota_out is already in range, so no spoiled sample goes unmarked, but a system that counts ovl
+edges or takes them as interrupts sees several per overload. Whether the kick described above
+also causes them was not checked.

@@ -47,3 +47,13 @@ The least margin at ff is the low edge against the follower's flat point. The ed
 the samples (sigma about 8 mV low and 17 mV high) came from the pair (lvt pfet, 4 um2), the
 replica diodes and the mirrors, and the high edge was wider because of its lvt pfet mirror. The detector draws 44.8 nA at tt with ota_out at vref
 (42.1 nA to 50.4 nA over the corners and samples).
+
+At ss the OTA's own output compresses before ota_out reaches the high edge, so the replicas of
+the follower's limits leave a gap there. With the tran bench's fixture driven by a differential
+ramp to 30 mV over 30 ms, fast low and the sampling switch held closed (every cell extracted, no
+mismatch, commit 4c72cec), the gain from the input to ota_out fell to half its small-signal value
+at 6.25 mV of input, with ota_out 561 mV above vref, while ovl rose only at 10.3 mV (662 mV above
+vref). The CI run of commit 2be50cc shows the same gap at ss: THD is 2.02 % at 8 mVpp (row
+range_sweep) while the high edge sits 653 mV to 688 mV above vref (window bench). An overload that parks ota_out in the gap spoils samples with ovl
+low and starts no restore, and only the pseudo-resistors bring the channel back. The window and
+ovl_mark rows judge ovl against the edges alone, so they cannot see it. This is open.

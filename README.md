@@ -30,8 +30,9 @@ en_b. The switches are nfet_01v8_lvt of 0.42 um / 0.15 um in an isolated p-well 
 vref, so their junctions on inp and inn sit near zero bias instead of leaking to the substrate.
 rst comes from a timer in the bias cell: a 1.2 nA bias current charges a 0.4 pF MIM capacitor,
 and a trip device releases rst about 180 us after en rises (147 us to 201 us over the corners and
-20 samples of the wake bench). A 0.4 pF MIM capacitor from en also raises rst with every rise of en, so the reset
-runs even with en tied to a ramping supply. Until rst falls the OTA runs in unity gain and stores its own offset.
+20 samples of the wake bench). A 0.4 pF MIM capacitor from en also couples every rise of en into
+rst, in proportion to its slope, so with en tied to vdd the reset runs on a fast supply ramp only
+(pins table, en). Until rst falls the OTA runs in unity gain and stores its own offset.
 
 The reset stores whatever the electrodes carry at the instant rst falls. With no signal ota_out
 starts within a few millivolts of vref after every enable, wake or restore. With a signal present
@@ -43,18 +44,20 @@ peak about 0.1 V. The restore bench reports the shift beside 100 times the input
 ## Fast restore on overload
 
 An electrode step of a few millivolts rails the channel, and the pseudo-resistors alone bring it
-back in seconds at tt and minutes at ss. With fast high, an overload detector in its own leaf
-cell restores the channel by itself. Two comparators watch ota_out against a window whose edges
-are replicas of the follower's limits, so they sit between the largest in-range output (vref
-plus or minus 0.3 V) and the point where the follower's output goes flat, at every corner. A
-comparator that trips holds until ota_out is back within about 0.1 V of vref. While either holds,
-a 12 pA source discharges a 4 pF dwell capacitor. When the dwell ends (about 140 ms to 210 ms,
-longer than the widest QRS), the detector clears the timer's delay and pulls rst high, the OTA
-autozeroes in unity gain, and the timer releases rst about 0.2 ms later with ota_out at vref. A
-beat or a tone that leaves the window crosses back within a period, so it restarts the dwell and
-never restores. The detector draws about 45 nA at code 7, from the ibias line, and nothing while
-en is low. ovl is high from the moment ota_out leaves the window until the comparators let go,
-and while rst is high, so the system can mark every sample that an overload or a restore spoils.
+back in seconds at tt and minutes at ss. With fast high, an overload detector in its own leaf cell
+restores the channel by itself once ota_out leaves the window. Two comparators watch ota_out
+against a window whose edges are replicas of the follower's limits, so they sit between the largest
+in-range output (vref plus or minus 0.3 V) and the point where the follower's output goes flat, at
+every corner. A comparator that trips holds until ota_out is back within about 0.1 V of vref. While
+either holds, a 12 pA source discharges a 4 pF dwell capacitor. When the dwell ends (about 140 ms
+to 210 ms, longer than the widest QRS), the detector clears the timer's delay and pulls rst high,
+the OTA autozeroes in unity gain, and the timer releases rst about 0.2 ms later with ota_out at
+vref. A beat or a tone that leaves the window crosses back within a period, so it restarts the
+dwell and never restores. The detector draws about 45 nA at code 7, from the ibias line, and
+nothing while en is low. ovl marks samples taken while ota_out is beyond a window edge or rst is
+high, and it stays high until the comparators let go. At ss the OTA compresses before ota_out
+reaches the high edge, so an overload that leaves ota_out between the largest in-range output and
+that edge spoils samples with ovl low, and fast restore does not start.
 
 ## Pins
 
@@ -64,11 +67,11 @@ and while rst is high, so the system can mark every sample that an overload or a
 | elp, eln | analog in | electrode pair |
 | vref | analog in | 0.8 V reference for the OTA inputs and output, no DC load. While en is low it recharges the coupling network through the reset switches |
 | ibias | analog | 100 nA drawn out of this pin to vss by the system while en is high. en low ties ibias to vdd inside the macro, so the system must turn its sink off while en is low, or about 102 nA flows from vdd |
-| en | digital in | high enables. Low turns every bias branch off and resets inp, inn and ota_out to vref, and the reset is held for about 180 us after en rises. A supply ramp starts the same reset with en high. Hold en low for 1 ms after vdd and vref are valid where the system can. A low pulse of 100 us or more restores the channel after an electrode step |
+| en | digital in | high enables. Low turns every bias branch off and resets inp, inn and ota_out to vref, and the reset is held for about 180 us after en rises. Hold en low until 1 ms after vdd and vref are valid. With en tied to vdd the power-on reset centres the channel only for a supply ramp as fast as the wake bench's 10 us. On ramps of 300 us and 1 ms it did not, and the channel then starts off centre and returns through the pseudo-resistors, in seconds at tt and minutes at ss (design note Wake with en tied to the supply). A low pulse of 100 us or more restores the channel after an electrode step |
 | fast | digital in | high enables fast restore: an overload that holds for the dwell (about 140 ms to 210 ms) restores the channel. Low leaves recovery to the pseudo-resistors |
-| ovl | digital out | high while ota_out is outside the window (held until it is back within about 0.1 V of vref) or rst is high. It rises within 11 us of a step |
+| ovl | digital out | high while ota_out is outside the window (held until it is back within about 0.1 V of vref) or rst is high. It rises within 20 us of a positive 300 mV electrode step (row ovl_response). A negative or a smaller step can take longer. As ota_out comes back slowly through a release, ovl can toggle several times within tens of microseconds before it stays low, at tt, ss and ff alike. At ss an overload can leave ota_out short of the high edge with ovl low (section Fast restore) |
 | trim3 to trim0 | digital in | tail trim code, code 7 gives 1.0 uA of tail |
-| out | analog out | follower output to the ADC sampling switch |
+| out | analog out | follower output to the ADC sampling switch. Every bench that clocks the ADC samples at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period). A 5 us acquisition fails the tone gain and THD rows |
 
 ## Results
 
@@ -106,7 +109,7 @@ Every row is met, and signoff/pending is empty.
 | restores in the beat train and tones, worst sample | none, own row | 0 | 0 | 0 |
 | window margin, worst sample (mV) | at least 0, own row | 22.1 | 20.4 | 19.2 |
 | unmarked spoiled samples | none, own row | 0 | 0 | 0 |
-| ovl response to a step (us) | at most 20, own row | 10.9 | 15.7 | 7.1 |
+| ovl response to a positive 300 mV step on elp (us) | at most 20, own row | 10.9 | 15.7 | 7.1 |
 | standby supply current, en low, sink off (nA) | at most 10, own row | 1.81 | 1.63 | 2.75 |
 | CMRR at 50 Hz, worst sample (dB) | at least 60, stretch | 79.1 | 81.4 | 66.2 |
 | OTA open-loop DC gain (dB) | at least 85, own row | 92.9 | 92.2 | 91.5 |
@@ -158,13 +161,18 @@ extracted each simulation takes about a fifth longer than with only the ota extr
 benches took 27 minutes in the CI run of 3128d2f), and the rows' mismatch samples fix the number
 of runs.
 
-Two weaknesses stay open, each with its design note. At the crossing of ss with 1.62 V, 0 C and
-low passives, one of two samples of the wake bench's case with en tied to the supply ramp wakes
-595 mV off vref (document Corner crossings, design note Reset switches barely conducted with en
-tied high at ss and low passives). Holding en low through the ramp, as the pins table asks,
-avoids it. In about one mismatch sample in twenty to forty at ff, outside the sign-off run's own
-draws, ovl glitches for under a microsecond as ota_out crosses the high window edge (design note
-ovl glitched at the high window edge in some mismatch samples).
+Besides the overload at ss that stays short of the high edge (section Fast restore), two
+weaknesses stay open, each with its design notes. With en tied to vdd, the power-on reset centres
+the channel only for a supply ramp as fast as the wake bench's 10 us, and ramps of 300 us and
+1 ms left it off centre (design note Wake with en tied to the supply). Even the 10 us ramp
+fails at the crossing of ss with 1.62 V, 0 C and low passives, where one of two samples of the
+wake bench's case with en tied to the supply ramp wakes 595 mV off vref (document Corner
+crossings, design note Reset switches barely conducted with en tied high at ss and low passives).
+Holding en low through the ramp, as the pins table asks, avoids both. As ota_out comes back
+slowly through a release, ovl can toggle several times within tens of microseconds before it
+stays low, at tt, ss and ff alike. In about one mismatch sample in twenty to forty at ff, outside
+the sign-off run's own draws, ovl also glitches for under a microsecond as ota_out crosses the
+high window edge (design note ovl glitched at the high window edge in some mismatch samples).
 
 Each drawn cell alone (`signoff run signoff/CELL.toml`, same run) has no DRC violation, matches its
 schematic in LVS, and meets its own row: the ota's open-loop DC gain is 92.9 dB, 92.3 dB and

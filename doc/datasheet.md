@@ -24,11 +24,11 @@ subhertzbioamp is a one-channel biopotential front end for ECG and EEG electrode
 | elp, eln | analog | in | see Electrode offset | Electrode pair, coupled to the OTA inputs through Cin. |
 | vref | analog | in | see Operating conditions | Reference for the OTA inputs and output, with no DC load. While en is low it recharges the coupling network through the reset switches. |
 | ibias | analog | out | see Operating conditions | Bias reference, drawn out of the pin to vss by the system. With en low the macro ties ibias to vdd, so the system must turn its sink off (see Standby and ibias). |
-| en | digital | in | vss or vdd | High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. The reset is held for about 190 us after en rises (see Power-up and restore on en). |
+| en | digital | in | vss or vdd | High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. The reset is held for about 190 us after en rises. Hold en low until 1 ms after vdd and vref are valid, because with en tied to vdd the power-on reset centres the channel only for a fast supply ramp (see Power-up and restore on en). |
 | fast | digital | in | vss or vdd | High enables fast restore after an overload. Low leaves the recovery to the pseudo-resistors (see Fast restore). |
 | trim3 to trim0 | digital | in | vss or vdd | Tail trim code. Code 7 gives 1.0 uA of tail. |
 | out | analog | out | see Output | Follower output to the ADC sampling switch. |
-| ovl | digital | out | vss or vdd | High from the moment ota_out leaves the overload window until it is back near vref, and while rst is high, so the system can mark every sample that an overload or a restore spoils (see Fast restore). |
+| ovl | digital | out | vss or vdd | High while ota_out is beyond a window edge or rst is high, and held until ota_out is back near vref (see Fast restore). At ss the OTA compresses before ota_out reaches the high edge, so an overload that leaves ota_out between the largest in-range output and that edge spoils samples with ovl low, and fast restore does not start. As ota_out comes back slowly through a release, ovl can toggle several times within tens of microseconds before it stays low, at tt, ss and ff alike. |
 
 ## Operating conditions
 
@@ -38,7 +38,7 @@ subhertzbioamp is a one-channel biopotential front end for ECG and EEG electrode
 | temperature | 0 C to 70 C |
 | vref | 0.8 V |
 | ibias | 100 nA sunk by the system while en is high, off while en is low |
-| load on out | ADC sampling 2 kS/s onto 2 pF |
+| load on out | ADC sampling at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period) in every bench that clocks it. A 5 us acquisition fails the tone gain and THD rows |
 
 The benches run at these corners.
 
@@ -95,7 +95,7 @@ Every figure in this datasheet was printed by the sign-off run in build/signoff/
 | window | Least distance of a window edge, as ovl switches (worst of 20 samples) | at least 0 | mV | 22.09 | 20.42 | 19.21 | met | transistors: every cell extracted from its layout |
 | no_false_restore | Restores during a beat train (r at 3 mV, then an inverted 5 mV beat) (worst of 20 samples) | at most 0 | restores | 0 | 0 | 0 | met | transistors: every cell extracted from its layout |
 | ovl_mark | Samples at any phase of the 2 kS/s clock taken while ota_out is outside the window or rst is high with ovl low | at most 0 | samples | 0 | 0 | 0 | met | transistors: every cell extracted from its layout |
-| ovl_response | Time from a 300 mV electrode step until ovl rises | at most 20 | us | 10.88 | 15.73 | 7.128 | met | transistors: every cell extracted from its layout |
+| ovl_response | Time from a positive 300 mV step on elp until ovl rises | at most 20 | us | 10.88 | 15.73 | 7.128 | met | transistors: every cell extracted from its layout |
 | range | THD at the follower output for a 6 mVpp 40 Hz differential input over four tone periods | at most 1 | % | 0.09117 | 0.2998 | 0.5075 | met | transistors: every cell extracted from its layout |
 | range_sweep | THD of larger tones, reported (amplitude 7 / 8) | reported (stretch) | % | 0.3405 / 0.9791 | 0.9478 / 2.024 | 1.077 / 2.224 | reported (stretch) | transistors: every cell extracted from its layout |
 
@@ -167,7 +167,7 @@ While en is low the macro ties ibias to vdd, so the system must turn its 100 nA 
 
 Hold en low for 1 ms after vdd and vref are valid. When en rises the bias starts within 47.22 us (row startup, worst corner), and rst keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over the samples of the wake and restore benches, rst is released 181 us to 199 us at tt, 181 us to 200 us at ss and 147 us to 160 us at ff after en rises.
 
-The en pin can also be tied to vdd. A power-on reset then raises rst with the supply, and the timer releases it as it does after en rises. In the wake bench's third case, with en tied to vdd through a 10 us supply ramp, rst is released 125 us to 140 us at tt, 130 us to 146 us at ss and 91.9 us to 102 us at ff after the end of the ramp.
+With en tied to vdd, a power-on reset couples the rise of en into rst in proportion to its slope, and the timer releases rst as it does after en rises. This centres the channel only for a supply ramp as fast as the wake bench's 10 us. In the wake bench's third case, with en tied to vdd through that ramp, rst is released 125 us to 140 us at tt, 130 us to 146 us at ss and 91.9 us to 102 us at ff after the end of the ramp. On ramps of 300 us and 1 ms rst rises too little for the reset switches to centre inp and inn, so the channel starts off centre and returns through the pseudo-resistors, in seconds at tt and minutes at ss.
 
 The wake row reads 30.08 us over its three cases and the restore row 0 us at worst (at most 1000 us each). After an electrode step, a low pulse of 100 us or more on en restores the channel, as fast restore does by itself (see Fast restore).
 
@@ -181,7 +181,7 @@ Every reset, whether from en, the power-on reset or fast restore, stores the ele
 
 ## Fast restore
 
-With fast high, a detector on ota_out restores the channel after an overload without the system's help. Two window comparators trip when ota_out leaves the window, whose edges are replicas of the follower's own limits, so that they track its clip over the corners. A comparator that has tripped holds until ota_out is back near vref. A dwell timer restarts whenever the comparators let go, and when it ends the detector raises rst and restarts the reset timer, so the OTA stores its offset again as after en rises. The ovl output is high while a comparator holds and while rst is high. With fast low the detector still drives ovl but starts no restore.
+With fast high, a detector on ota_out restores the channel without the system's help once an overload takes ota_out out of the window. Two window comparators trip when ota_out leaves the window, whose edges are replicas of the follower's own limits, so that they track its clip over the corners. A comparator that has tripped holds until ota_out is back near vref. A dwell timer restarts whenever the comparators let go, and when it ends the detector raises rst and restarts the reset timer, so the OTA stores its offset again as after en rises. The ovl output is high while a comparator holds and while rst is high. With fast low the detector still drives ovl but starts no restore.
 
 The window bench ramps ota_out through both edges and back with fast low. It reads the edge where ovl rises, the release where ovl falls and the clip where the follower's gain falls to 0.5, in mV from vref over the 20 samples at each corner. The dwell runs from an electrode step until rst rises, over the cases and samples of the recovery bench.
 
@@ -195,7 +195,7 @@ The window row, the least distance of an edge or a release inside its band, read
 
 After a 50 mV step on either electrode, in either polarity, ota_out is back within 0.15 V of vref 213.6 ms at tt, 213.0 ms at ss and 137.9 ms at ff after the step (row recovery, at most 1000 ms). After a 300 mV step it takes 232.2 ms at tt, 231.5 ms at ss and 160.5 ms at ff at worst over 20 samples (row recovery_300, at most 300 ms). The shortest dwell after a 50 mV step is 213.6 ms at tt, 213.0 ms at ss and 137.8 ms at ff (row dwell, at least 120 ms, which is longer than the widest QRS complex).
 
-The no_false_restore row, the restores during a beat train and two tones, reads 0 at tt, 0 at ss and 0 at ff at worst over 20 samples (at most 0). The ovl_response row, from a 300 mV step until ovl rises, reads 10.88 us at tt, 15.73 us at ss and 7.128 us at ff (at most 20 us). The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, reads 0 at tt, 0 at ss and 0 at ff (at most 0).
+The no_false_restore row, the restores during a beat train and two tones, reads 0 at tt, 0 at ss and 0 at ff at worst over 20 samples (at most 0). The ovl_response row, from a positive 300 mV step on elp until ovl rises, reads 10.88 us at tt, 15.73 us at ss and 7.128 us at ff (at most 20 us). A negative or a smaller step can take longer. The ovl_mark row, the samples spoiled by an overload or a restore that ovl left unmarked, reads 0 at tt, 0 at ss and 0 at ff (at most 0).
 
 With fast low the pseudo-resistors alone return the channel, in seconds at tt and minutes at ss (design note Recovery after an electrode step).
 
