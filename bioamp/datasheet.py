@@ -56,7 +56,7 @@ PINS = (
     ("en", "digital", "in", "vss or vdd",
      "High enables. Low turns every bias branch off and resets inp, inn and ota_out to vref. "
      "The reset is held for about {reset_us} us after en rises. Hold en low until "
-     f"{EN_HOLD_MS} ms after vdd and vref are valid, because with en tied to vdd the power-on "
+     "{hold_ms} ms after vdd and vref are valid, because with en tied to vdd the power-on "
      "reset centres the channel only for a fast supply ramp (see Power-up and restore on en)."),
     ("fast", "digital", "in", "vss or vdd",
      "High enables fast restore after an overload. Low leaves the recovery to the "
@@ -757,7 +757,8 @@ def power_up_section(run, rows, corners, restore_worst):
         f"with en tied to vdd through that ramp, rst is released {tied_text} after the end of the "
         f"ramp. On ramps of 300 us and 1 ms rst rises too little for the reset switches to centre "
         f"inp and inn, so the channel starts off centre and returns through the "
-        f"pseudo-resistors, in seconds at tt and minutes at ss.",
+        f"pseudo-resistors, in seconds at tt and minutes at ss (design note Wake with en tied to "
+        f"the supply).",
         "",
         f"The wake row reads {number(wake_worst)} us over its three cases and the restore row "
         f"{number(restore_worst)} us at worst (at most {wake['spec']['max']:g} us each)"
@@ -1037,7 +1038,7 @@ def build(settings):
         "## Pins",
         "",
         table(["pin", "type", "direction", "range", "function"],
-              [(*pin[:4], pin[4].format(reset_us=reset_us)) for pin in PINS]),
+              [(*pin[:4], pin[4].format(reset_us=reset_us, hold_ms=EN_HOLD_MS)) for pin in PINS]),
         "",
     ]
 
@@ -1060,7 +1061,8 @@ def build(settings):
             ("ibias", "100 nA sunk by the system while en is high, off while en is low"),
             ("load on out", "ADC sampling at 2 kS/s onto 2 pF, emptied between samples, with "
              "250 us of acquisition (half the period) in every bench that clocks it. A 5 us "
-             "acquisition fails the tone gain and THD rows"),
+             "acquisition fails the tone gain row at every corner and the THD row at ss and ff, "
+             "and 10 us meets both (design note ADC acquisition time)"),
         ]),
         "",
         "The benches run at these corners.",

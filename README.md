@@ -71,7 +71,7 @@ that edge spoils samples with ovl low, and fast restore does not start.
 | fast | digital in | high enables fast restore: an overload that holds for the dwell (about 140 ms to 210 ms) restores the channel. Low leaves recovery to the pseudo-resistors |
 | ovl | digital out | high while ota_out is outside the window (held until it is back within about 0.1 V of vref) or rst is high. It rises within 20 us of a positive 300 mV electrode step (row ovl_response). A negative or a smaller step can take longer. As ota_out comes back slowly through a release, ovl can toggle several times within tens of microseconds before it stays low, at tt, ss and ff alike. At ss an overload can leave ota_out short of the high edge with ovl low (section Fast restore) |
 | trim3 to trim0 | digital in | tail trim code, code 7 gives 1.0 uA of tail |
-| out | analog out | follower output to the ADC sampling switch. Every bench that clocks the ADC samples at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period). A 5 us acquisition fails the tone gain and THD rows |
+| out | analog out | follower output to the ADC sampling switch. Every bench that clocks the ADC samples at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period). A 5 us acquisition fails the tone gain row at every corner and the THD row at ss and ff, and 10 us meets both (design note ADC acquisition time) |
 
 ## Results
 

@@ -38,7 +38,7 @@ subhertzbioamp is a one-channel biopotential front end for ECG and EEG electrode
 | temperature | 0 C to 70 C |
 | vref | 0.8 V |
 | ibias | 100 nA sunk by the system while en is high, off while en is low |
-| load on out | ADC sampling at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period) in every bench that clocks it. A 5 us acquisition fails the tone gain and THD rows |
+| load on out | ADC sampling at 2 kS/s onto 2 pF, emptied between samples, with 250 us of acquisition (half the period) in every bench that clocks it. A 5 us acquisition fails the tone gain row at every corner and the THD row at ss and ff, and 10 us meets both (design note ADC acquisition time) |
 
 The benches run at these corners.
 
@@ -167,7 +167,7 @@ While en is low the macro ties ibias to vdd, so the system must turn its 100 nA 
 
 Hold en low for 1 ms after vdd and vref are valid. When en rises the bias starts within 47.22 us (row startup, worst corner), and rst keeps the OTA in unity gain with inp and inn at vref while it stores its own offset. Over the samples of the wake and restore benches, rst is released 181 us to 199 us at tt, 181 us to 200 us at ss and 147 us to 160 us at ff after en rises.
 
-With en tied to vdd, a power-on reset couples the rise of en into rst in proportion to its slope, and the timer releases rst as it does after en rises. This centres the channel only for a supply ramp as fast as the wake bench's 10 us. In the wake bench's third case, with en tied to vdd through that ramp, rst is released 125 us to 140 us at tt, 130 us to 146 us at ss and 91.9 us to 102 us at ff after the end of the ramp. On ramps of 300 us and 1 ms rst rises too little for the reset switches to centre inp and inn, so the channel starts off centre and returns through the pseudo-resistors, in seconds at tt and minutes at ss.
+With en tied to vdd, a power-on reset couples the rise of en into rst in proportion to its slope, and the timer releases rst as it does after en rises. This centres the channel only for a supply ramp as fast as the wake bench's 10 us. In the wake bench's third case, with en tied to vdd through that ramp, rst is released 125 us to 140 us at tt, 130 us to 146 us at ss and 91.9 us to 102 us at ff after the end of the ramp. On ramps of 300 us and 1 ms rst rises too little for the reset switches to centre inp and inn, so the channel starts off centre and returns through the pseudo-resistors, in seconds at tt and minutes at ss (design note Wake with en tied to the supply).
 
 The wake row reads 30.08 us over its three cases and the restore row 0 us at worst (at most 1000 us each). After an electrode step, a low pulse of 100 us or more on en restores the channel, as fast restore does by itself (see Fast restore).
 
